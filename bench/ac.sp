@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* ac.sp : transimpedance, bandwidth and peaking, photodiode to slicers
+* ----------------------------------------------------------------------------
+
+.param clock_amp=0 clock_period=500p clock_delay=100p
+vsup   vsrc   0      dc {vdd}
+ipd    0      pd_src dc 20u ac 1
+.include $ROOT/bench/lane_fixture.inc
+xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 vdd 0 rx_lane
+
+.control
+set num_threads=1
+save v(xlane.xcore.vp) v(xlane.xcore.vn)
+ac dec 100 1meg 30g
+let zt = db(v(xlane.xcore.vp) - v(xlane.xcore.vn))
+
+* figures
+meas ac zt100 find zt at=100meg
+meas ac ztmax max zt from=100meg to=30g
+let zt3 = zt100 - 3
+meas ac f3db when zt=zt3 fall=last
+let zt_dbohm   = zt100
+let bw_ghz     = f3db / 1e9
+let peaking_db = ztmax - zt100
+
+* a response that never rises above its 100 MHz value has no peaking
+if peaking_db < 0
+  let peaking_db = 0
+end
+print zt_dbohm bw_ghz peaking_db
+.endc
+.end

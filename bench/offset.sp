@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* offset.sp : differential offset at the slicers, DC loop settled
+* ----------------------------------------------------------------------------
+* The operating point is the settled loop. A 0 V ammeter between the sink
+* and the TIA input reads the current that the loop takes out.
+
+.param clock_amp=0 clock_period=500p clock_delay=100p
+vsup   vsrc   0      dc {vdd}
+ipd    0      pd_src dc 20u
+.include $ROOT/bench/lane_fixture.inc
+xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm sink vdd 0 rx_lane_core
+vsink  sink   pd     0
+
+.control
+set num_threads=1
+op
+let offset_mv = abs(v(xlane.vp) - v(xlane.vn)) * 1e3
+let sink_ua   = -i(vsink) * 1e6
+let vcm_v     = (v(xlane.vp) + v(xlane.vn)) / 2
+print offset_mv sink_ua vcm_v
+.endc
+.end

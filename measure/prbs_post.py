@@ -1,0 +1,285 @@
+# ----------------------------------------------------------------------------
+# prbs_post.py : bit errors, eye and power of a PRBS run
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from prbs_source import I_MEAN, prbs7
+
+RECORD_NAME = "prbs.txt"
+
+DECISIONS = ("v(d0)", "v(d1)", "v(d2)", "v(d3)")
+CLOCKS    = ("v(clk0)", "v(clk1)", "v(clk2)", "v(clk3)")
+SLICER_P  = "v(xlane.vp)"
+SLICER_N  = "v(xlane.vn)"
+SUPPLY    = "v(vdd)"
+SUPPLY_I  = "i(vidd)"
+DIODE_I   = "i(vipd)"
+COLUMNS   = ("time",) + DECISIONS + CLOCKS + (SLICER_P, SLICER_N, SUPPLY, SUPPLY_I, DIODE_I)
+
+START_UP        = 2e-9
+READ_DELAY      = 0.8
+HYSTERESIS      = 0.1          # of the supply, on the clock threshold
+SPACING_LIMIT   = 0.25
+MIN_ROWS        = 100
+MIN_BITS        = 480
+DIODE_TOLERANCE = 0.05e-6
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def read_record(path, columns=COLUMNS):
+    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+
+    header = [name.lower() for name in lines[0].split()]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: missing column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasurementError(
+                f"{path}, line {number}: {len(fields)} fields, header has {len(header)}")
+        rows.append((number, fields))
+    if len(rows) < MIN_ROWS:
+        raise MeasurementError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
+
+    try:
+        table = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        for number, fields in rows:
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise MeasurementError(f"{path}, line {number}: non-numeric data") from None
+        raise
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: NaN or infinite value")
+    record = {name: table[:, header.index(name)] for name in columns}
+    check_time(record["time"], path)
+    return record
+
+
+def check_time(time, source="record"):
+    if time[0] != 0:
+        raise MeasurementError(f"{source}: first time point is {time[0]:g} s, not 0")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{source}: time is not monotonic")
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def time_mean(time, wave, start=0.0):
+    """Mean over time from start to the end of a non-uniformly sampled record."""
+    keep = time > start
+    t = np.concatenate(([start], time[keep]))
+    w = np.concatenate(([np.interp(start, time, wave)], wave[keep]))
+    span = t[-1] - t[0]
+    if span <= 0:
+        raise MeasurementError(f"record ends before {start:g} s")
+    return np.sum(0.5 * (w[1:] + w[:-1]) * np.diff(t)) / span
+
+
+def rising_edges(time, wave, threshold, hysteresis):
+    """Times where wave rises through threshold, after being below threshold - hysteresis."""
+    state = np.full(wave.shape, -1)
+    state[wave < threshold - hysteresis] = 0
+    state[wave > threshold + hysteresis] = 1
+    known = np.flatnonzero(state >= 0)
+    if known.size < 2:
+        return np.empty(0)
+    settled = state[known]
+    arrivals = known[1:][(settled[1:] == 1) & (settled[:-1] == 0)]
+
+    # last sample below threshold ahead of each arrival high
+    below = np.flatnonzero(wave < threshold)
+    start = below[np.searchsorted(below, arrivals) - 1]
+    stop = start + 1
+    fraction = (threshold - wave[start]) / (wave[stop] - wave[start])
+    return time[start] + fraction * (time[stop] - time[start])
+
+
+def supply_threshold(record):
+    return 0.5 * time_mean(record["time"], record[SUPPLY])
+
+
+def clock_hysteresis(threshold):
+    return HYSTERESIS * 2 * threshold
+
+
+# ----------------------------------------------------------------------------
+# Sampling and decisions
+# ----------------------------------------------------------------------------
+
+def clock_edges(record, threshold):
+    edges = []
+    for name in CLOCKS:
+        found = rising_edges(record["time"], record[name], threshold, clock_hysteresis(threshold))
+        if found.size < 2:
+            raise MeasurementError(f"{name} shows no clock edges")
+        edges.append(found)
+    return edges
+
+
+def clock_period(edges):
+    return float(np.median(np.concatenate([np.diff(found) for found in edges])))
+
+
+def sample_stream(record, start=START_UP):
+    """Serial decisions in sampling order.
+
+    Returns the sampling instants, the decisions (0/1) and the clock period.
+    Slicer k's decision for an edge of clk_k is read from its SR latch
+    READ_DELAY clock periods after that edge.
+    """
+    time = record["time"]
+    threshold = supply_threshold(record)
+    edges = clock_edges(record, threshold)
+    period = clock_period(edges)
+
+    instants, decisions = [], []
+    for found, name in zip(edges, DECISIONS):
+        found = found[found + READ_DELAY * period <= time[-1]]
+        level = np.interp(found + READ_DELAY * period, time, record[name])
+        instants.append(found)
+        decisions.append((level > threshold).astype(np.uint8))
+    instants = np.concatenate(instants)
+    decisions = np.concatenate(decisions)
+    order = np.argsort(instants, kind="stable")
+    instants, decisions = instants[order], decisions[order]
+
+    # the compared bits and the one ahead of them must be evenly interleaved
+    first = max(int(np.searchsorted(instants, start)) - 1, 0)
+    spacing = np.diff(instants[first:]) / (period / 4)
+    if spacing.size and np.any(np.abs(spacing - 1) > SPACING_LIMIT):
+        worst = spacing[np.argmax(np.abs(spacing - 1))]
+        raise MeasurementError(
+            f"sampling instants not interleaved: a spacing of {worst:.2f} UI after {start:g} s")
+    return instants, decisions, period
+
+
+def align(bits, pattern):
+    """Offset into the repeating pattern with the fewest errors, and that count."""
+    index = np.arange(bits.size)
+    errors = np.array([np.count_nonzero(bits != pattern[(index + offset) % pattern.size])
+                       for offset in range(pattern.size)])
+    offset = int(np.argmin(errors))
+    return offset, int(errors[offset])
+
+
+def expected_bits(count, pattern, offset):
+    return pattern[(np.arange(count) + offset) % pattern.size]
+
+
+def vertical_eye(differential, expected):
+    ones = differential[expected == 1]
+    zeros = differential[expected == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasurementError("eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+# ----------------------------------------------------------------------------
+# Supply and photodiode
+# ----------------------------------------------------------------------------
+
+def supply_power(time, vdd, idd, start=START_UP):
+    """Mean supply power after start.
+
+    ngspice gives i(vidd) as the current entering vidd at its first node and
+    leaving at its second. The bench places vidd from the supply to the lane,
+    so the lane's draw reads positive, and a reversed ammeter is refused here.
+    """
+    power = time_mean(time, vdd * idd, start)
+    if power <= 0:
+        raise MeasurementError(
+            f"supply power {power * 1e3:.3f} mW is not positive, vidd must run from supply to lane")
+    return power
+
+
+def photodiode_start(time, ipd):
+    """Photodiode current at t = 0, whichever way round vipd is placed."""
+    check_time(time)
+    current = abs(float(ipd[0]))
+    if abs(current - I_MEAN) > DIODE_TOLERANCE:
+        raise MeasurementError(
+            f"photodiode current at t = 0 is {current * 1e6:.3f} uA, must be "
+            f"{I_MEAN * 1e6:g} +/- {DIODE_TOLERANCE * 1e6:g} uA for the operating point")
+    return current
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def measure(record, pattern=None):
+    pattern = prbs7() if pattern is None else pattern
+    ipd0 = photodiode_start(record["time"], record[DIODE_I])
+
+    instants, decisions, _ = sample_stream(record)
+    compared = instants >= START_UP
+    instants, decisions = instants[compared], decisions[compared]
+    if decisions.size < MIN_BITS:
+        raise MeasurementError(f"{decisions.size} bits compared, at least {MIN_BITS} needed")
+
+    offset, errors = align(decisions, pattern)
+    expected = expected_bits(decisions.size, pattern, offset)
+    differential = np.interp(instants, record["time"], record[SLICER_P] - record[SLICER_N])
+    eye = vertical_eye(differential, expected)
+    power = supply_power(record["time"], record[SUPPLY], record[SUPPLY_I])
+
+    return {
+        "errors":   errors,
+        "bits":     int(decisions.size),
+        "eye_mv":   eye * 1e3,
+        "power_mw": power * 1e3,
+        "ipd0_ua":  ipd0 * 1e6,
+    }
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4f}"
+        lines.append(f"{name} = {text}")
+    return "\n".join(lines)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("prbs_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(read_record(Path(folder) / RECORD_NAME))
+    except MeasurementError as error:
+        print(f"prbs_post: {error}", file=sys.stderr)
+        return 1
+    print(format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

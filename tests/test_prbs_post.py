@@ -1,0 +1,305 @@
+# ----------------------------------------------------------------------------
+# test_prbs_post.py : tests of the PRBS post measurement
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import prbs_post
+from prbs_post import MeasurementError, measure, read_record
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "measure" / "prbs_post.py"
+
+
+def compared_count(truth, end):
+    instants = truth["instants"]
+    return int(np.count_nonzero((instants >= 2e-9) & (instants + 0.8 * truth["period"] <= end)))
+
+
+def late_indices(truth, count):
+    return list(np.flatnonzero(truth["instants"] >= 2e-9)[[10, 200, 400]][:count])
+
+
+# ----------------------------------------------------------------------------
+# Figures from synthetic records
+# ----------------------------------------------------------------------------
+
+def test_clean_record(make_record):
+    record, truth = make_record()
+    figures = measure(record)
+    assert figures["errors"] == 0
+    assert figures["bits"] == compared_count(truth, record["time"][-1])
+    assert figures["bits"] >= 480
+    assert figures["eye_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(6.5, abs=1e-3)
+    assert figures["ipd0_ua"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_ten_gigabit_record(make_record):
+    record, truth = make_record(ui=100e-12, end=51.05e-9, phase=90)
+    figures = measure(record)
+    assert figures["errors"] == 0
+    assert figures["bits"] == compared_count(truth, record["time"][-1])
+    assert figures["eye_mv"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_planted_errors_counted_once(make_record):
+    record, truth = make_record()
+    early = int(np.flatnonzero(truth["instants"] < 2e-9)[-3])
+    record, truth = make_record(errors_at=late_indices(truth, 3) + [early])
+    assert measure(record)["errors"] == 3
+
+
+def test_inverted_stream_is_half_wrong(make_record):
+    record, _ = make_record(invert=True)
+    figures = measure(record)
+    assert 0.45 * figures["bits"] < figures["errors"] < 0.55 * figures["bits"]
+
+
+def test_swapped_slicer_inputs_close_the_eye(make_record):
+    record, _ = make_record(swap_inputs=True)
+    figures = measure(record)
+    assert figures["errors"] == 0
+    assert figures["eye_mv"] < -40.0
+
+
+def test_decisions_follow_their_own_sampling_edge(make_record):
+    record, truth = make_record(latch_delay=275e-12, errors_at=[300, 301, 307])
+    instants, decisions, period = prbs_post.sample_stream(record)
+    assert period == pytest.approx(500e-12, rel=1e-6)
+    index = np.searchsorted(truth["instants"], instants - 1e-13)
+    assert np.allclose(truth["instants"][index], instants, atol=1e-14)
+    assert np.array_equal(decisions, truth["decisions"][index])
+
+
+def test_rising_edge_of_the_clock_is_used(make_record, monkeypatch):
+    # with 37.5% duty the falling edges land on bit boundaries
+    record, _ = make_record(duty=0.375)
+    assert measure(record)["eye_mv"] == pytest.approx(40.0, abs=0.01)
+
+    rising = prbs_post.rising_edges
+
+    def falling(time, wave, threshold, hysteresis):
+        return rising(time, -wave, -threshold, hysteresis)
+
+    monkeypatch.setattr(prbs_post, "rising_edges", falling)
+    assert measure(record)["eye_mv"] < 10.0
+
+
+def test_alignment_found_at_any_phase(make_record):
+    for phase in (0, 126):
+        record, _ = make_record(phase=phase)
+        assert measure(record)["errors"] == 0
+
+
+def test_photodiode_sign_does_not_matter(make_record):
+    record, _ = make_record(ipd_sign=-1.0)
+    assert measure(record)["ipd0_ua"] == pytest.approx(20.0, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Core functions
+# ----------------------------------------------------------------------------
+
+def test_rising_edges_times_and_glitch():
+    time = np.linspace(0, 1e-9, 1001)
+    knots_t = [0, 100e-12, 120e-12, 400e-12, 420e-12, 600e-12, 620e-12, 900e-12, 920e-12]
+    knots_v = [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0]
+    wave = np.interp(time, knots_t, knots_v)
+
+    # a dip to just under the threshold while high is no new edge
+    wave[(time > 700e-12) & (time < 710e-12)] = 0.55
+    edges = prbs_post.rising_edges(time, wave, 0.6, 0.12)
+    assert np.allclose(edges, [110e-12, 610e-12], atol=1e-15)
+
+
+def test_vertical_eye_in_both_orders():
+    expected = np.array([1, 1, 0, 0])
+    for differential in ([0.030, 0.020, -0.025, -0.020], [0.020, 0.030, -0.020, -0.025]):
+        assert prbs_post.vertical_eye(np.array(differential), expected) == pytest.approx(0.040)
+
+
+def test_align_picks_fewest_errors():
+    pattern = prbs_post.prbs7()
+    bits = np.tile(pattern, 4)[50:550].copy()
+    bits[[3, 99, 250]] ^= 1
+    assert prbs_post.align(bits, pattern) == (50, 3)
+
+
+def test_power_is_time_weighted_in_both_orders():
+    dense = np.linspace(2e-9, 10e-9, 801)
+    sparse = np.linspace(10e-9, 18e-9, 9)[1:]
+    start = np.linspace(0, 2e-9, 5)[:-1]
+    time = np.concatenate((start, dense, sparse))
+    vdd = np.full(time.size, 1.2)
+    for early, late in ((5e-3, 7e-3), (7e-3, 5e-3)):
+        idd = np.where(time <= 10e-9, early, late)
+        idd[time < 2e-9] = 0.1
+        # the current steps between 10 ns and the next point at 11 ns
+        mean = (early * 8.5e-9 + late * 7.5e-9) / 16e-9
+        assert prbs_post.supply_power(time, vdd, idd) == pytest.approx(1.2 * mean, rel=1e-9)
+
+
+def test_reversed_supply_ammeter_fails(make_record):
+    record, _ = make_record()
+    record["i(vidd)"] = -record["i(vidd)"]
+    with pytest.raises(MeasurementError, match="not positive"):
+        measure(record)
+
+
+@pytest.mark.parametrize("start", [10e-6, 30e-6, 20.06e-6, 19.94e-6])
+def test_photodiode_start_off_fails(make_record, start):
+    record, _ = make_record(ipd_start=start)
+    with pytest.raises(MeasurementError, match="t = 0"):
+        measure(record)
+
+
+@pytest.mark.parametrize("start", [20.04e-6, 19.96e-6])
+def test_photodiode_start_within_tolerance(make_record, start):
+    record, _ = make_record(ipd_start=start)
+    assert measure(record)["ipd0_ua"] == pytest.approx(start * 1e6, abs=1e-6)
+
+
+def test_too_few_bits_fails(make_record):
+    record, _ = make_record(end=40e-9)
+    with pytest.raises(MeasurementError, match="bits compared"):
+        measure(record)
+
+
+def test_held_clocks_fail(make_record):
+    record, _ = make_record(held=True)
+    with pytest.raises(MeasurementError, match="no clock edges"):
+        measure(record)
+
+
+def test_missing_clock_edge_fails(make_record):
+    record, truth = make_record()
+    late = truth["instants"][(truth["instants"] > 30e-9) & (np.arange(truth["instants"].size) % 4 == 2)]
+    pulse = (record["time"] > late[0] - 20e-12) & (record["time"] < late[0] + 270e-12)
+    record["v(clk2)"][pulse] = 0.0
+    with pytest.raises(MeasurementError, match="interleaved"):
+        measure(record)
+
+
+# ----------------------------------------------------------------------------
+# Record files
+# ----------------------------------------------------------------------------
+
+def test_file_round_trip(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    path = save_record(tmp_path / "prbs.txt", record)
+    figures = measure(read_record(path))
+    assert figures["errors"] == 0
+    assert figures["eye_mv"] == pytest.approx(40.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(6.5, abs=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        read_record(tmp_path / "prbs.txt")
+
+
+def test_missing_column_fails(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    columns = [name for name in prbs_post.COLUMNS if name != "i(vipd)"]
+    path = save_record(tmp_path / "prbs.txt", record, columns)
+    with pytest.raises(MeasurementError, match=r"missing column i\(vipd\)"):
+        read_record(path)
+
+
+def test_non_numeric_row_fails(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    path = save_record(tmp_path / "prbs.txt", record)
+    lines = path.read_text().splitlines()
+    fields = lines[500].split()
+    fields[3] = "1.2O00000e+00"
+    lines[500] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="line 501: non-numeric"):
+        read_record(path)
+
+
+def test_short_row_fails(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    path = save_record(tmp_path / "prbs.txt", record)
+    lines = path.read_text().splitlines()
+    lines[800] = " ".join(lines[800].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="line 801"):
+        read_record(path)
+
+
+def test_too_few_rows_fails(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    path = save_record(tmp_path / "prbs.txt", {name: values[:20] for name, values in record.items()})
+    with pytest.raises(MeasurementError, match="rows"):
+        read_record(path)
+
+
+def test_nan_fails(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    record["v(xlane.vp)"][1000] = np.nan
+    path = save_record(tmp_path / "prbs.txt", record)
+    with pytest.raises(MeasurementError, match="NaN"):
+        read_record(path)
+
+
+def test_record_not_starting_at_zero_fails(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    path = save_record(tmp_path / "prbs.txt", {name: values[1:] for name, values in record.items()})
+    with pytest.raises(MeasurementError, match="not 0"):
+        read_record(path)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def run_script(folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_script_prints_figures(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    save_record(tmp_path / "prbs.txt", record)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["errors", "bits", "eye_mv", "power_mw", "ipd0_ua"]
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    assert figures["errors"] == 0
+    assert figures["eye_mv"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_script_fails_without_figures(tmp_path, make_record, save_record):
+    record, _ = make_record(ipd_start=10e-6)
+    save_record(tmp_path / "prbs.txt", record)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "t = 0" in result.stderr
+
+
+def test_script_fails_on_missing_record(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not found" in result.stderr
+
+
+def test_script_fails_without_run_folder():
+    result = run_script(None)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_DIR" in result.stderr
