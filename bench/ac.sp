@@ -2,10 +2,10 @@
 * ac.sp : transimpedance, bandwidth and peaking, photodiode to slicers
 * ----------------------------------------------------------------------------
 
-.param clock_amp=0 clock_period=500p clock_delay=100p
 vsup   vsrc   0      dc {vdd}
 ipd    0      pd_src dc 20u ac 1
 .include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/clocks_held.inc
 xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 vdd 0 rx_lane
 
 .control

@@ -4,10 +4,10 @@
 * The operating point is the settled loop. A 0 V ammeter between the sink
 * and the TIA input reads the current that the loop takes out.
 
-.param clock_amp=0 clock_period=500p clock_delay=100p
 vsup   vsrc   0      dc {vdd}
 ipd    0      pd_src dc 20u
 .include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/clocks_held.inc
 xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm sink vdd 0 rx_lane_core
 vsink  sink   pd     0
 

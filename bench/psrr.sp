@@ -5,10 +5,10 @@
 * adds 2.55 fF at the replica input, the dummy at 1.1 times its value, which
 * isolates the mismatch of source and dummy.
 
-.param clock_amp=0 clock_period=500p clock_delay=100p
 vsup   vsrc   0      dc {vdd} ac 1
 ipd    0      pd_src dc 20u
 .include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/clocks_held.inc
 xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 vdd 0 rx_lane
 cdummy xlane.xcore.inr 0 1e-21
 
@@ -23,6 +23,7 @@ alter cdummy = 2.55f
 ac dec 50 1meg 2g
 let gain = db((v(xlane.xcore.vp) - v(xlane.xcore.vn)) / v(vdd))
 meas ac dummy_gain_db max gain
+let gain_max_db = ac1.gain_max_db
 print gain_max_db dummy_gain_db
 .endc
 .end

@@ -7,10 +7,10 @@
 * measured against the operating point, not against the record's own end, so
 * a lane that rests in a dead state never reports a settling time.
 
-.param clock_amp=0 clock_period=500p clock_delay=100p
 vsup   vsrc   0      dc {vdd} pwl(0 0 1u {vdd})
 ipd    0      pd_src dc 20u
 .include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/clocks_held.inc
 xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm sink vdd 0 rx_lane_core
 vsink  sink   pd     0
 
@@ -23,7 +23,7 @@ let sink_op = -i(vsink)
 
 tran 5n 40u 0 20n uic
 let vdiff = v(xlane.vp) - v(xlane.vn)
-let error = abs(vdiff - op1.settled[0])
+let error = abs(vdiff - op1.settled)
 let sink  = -i(vsink)
 meas tran final_error_mv find error at=40u
 meas tran sink_end find sink at=40u

@@ -4,10 +4,11 @@
 * Tian's double injection at the break between the TIA output and the far end
 * of RF, with the CTLE, the slicers and the DC loop in place.
 
-.param clock_amp=0 clock_period=500p clock_delay=100p run=0
+.param run=0
 vsup   vsrc   0      dc {vdd}
 ipd    0      pd_src dc 20u
 .include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/clocks_held.inc
 xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 fbm outm pd vdd 0 rx_lane_core
 
 * probe

@@ -14,8 +14,8 @@ RECORD_NAME = "prbs.txt"
 
 DECISIONS = ("v(d0)", "v(d1)", "v(d2)", "v(d3)")
 CLOCKS    = ("v(clk0)", "v(clk1)", "v(clk2)", "v(clk3)")
-SLICER_P  = "v(xlane.vp)"
-SLICER_N  = "v(xlane.vn)"
+SLICER_P  = "v(xlane.xcore.vp)"
+SLICER_N  = "v(xlane.xcore.vn)"
 SUPPLY    = "v(vdd)"
 SUPPLY_I  = "i(vidd)"
 DIODE_I   = "i(vipd)"
@@ -193,6 +193,15 @@ def expected_bits(count, pattern, offset):
     return pattern[(np.arange(count) + offset) % pattern.size]
 
 
+def best_eye(time, differential, instants, expected, unit_interval, step=1e-12):
+    """Vertical eye at the best sampling phase within half a UI of the instants."""
+    reach = int(unit_interval / 2 / step)
+    offsets = np.arange(-reach, reach + 1) * step
+    openings = [vertical_eye(np.interp(instants + offset, time, differential), expected)
+                for offset in offsets]
+    return max(openings)
+
+
 def vertical_eye(differential, expected):
     ones = differential[expected == 1]
     zeros = differential[expected == 0]
@@ -238,7 +247,7 @@ def measure(record, pattern=None):
     pattern = prbs7() if pattern is None else pattern
     ipd0 = photodiode_start(record["time"], record[DIODE_I])
 
-    instants, decisions, _ = sample_stream(record)
+    instants, decisions, period = sample_stream(record)
     compared = instants >= START_UP
     instants, decisions = instants[compared], decisions[compared]
     if decisions.size < MIN_BITS:
@@ -246,14 +255,16 @@ def measure(record, pattern=None):
 
     offset, errors = align(decisions, pattern)
     expected = expected_bits(decisions.size, pattern, offset)
-    differential = np.interp(instants, record["time"], record[SLICER_P] - record[SLICER_N])
-    eye = vertical_eye(differential, expected)
+    slicer_input = record[SLICER_P] - record[SLICER_N]
+    eye_clock = vertical_eye(np.interp(instants, record["time"], slicer_input), expected)
+    eye = best_eye(record["time"], slicer_input, instants, expected, period / 4)
     power = supply_power(record["time"], record[SUPPLY], record[SUPPLY_I])
 
     return {
         "errors":   errors,
         "bits":     int(decisions.size),
         "eye_mv":   eye * 1e3,
+        "eye_clock_mv": eye_clock * 1e3,
         "power_mw": power * 1e3,
         "ipd0_ua":  ipd0 * 1e6,
     }

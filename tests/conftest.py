@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
-from prbs_post import COLUMNS                  # noqa: E402
+from prbs_post import COLUMNS, SLICER_N, SLICER_P  # noqa: E402
 from prbs_source import prbs7, pwl_points      # noqa: E402
 
 # Times are built on a 0.5 ps integer grid so that every corner is exact.
@@ -93,8 +93,8 @@ def lane_record(ui=125e-12, end=64e-9, first_sample=180e-12, phase=37, duty=0.5,
         differential = -differential
     supply = VDD + TONE * np.sin(2 * np.pi * TONE_FREQ * time)
     common = COMMON_MODE + 0.5 * (supply - VDD)
-    record["v(xlane.vp)"] = common + differential / 2
-    record["v(xlane.vn)"] = common - differential / 2
+    record[SLICER_P] = common + differential / 2
+    record[SLICER_N] = common - differential / 2
     record["v(vdd)"] = supply
 
     # the lane draws a constant power, plus a surge during start-up
@@ -119,7 +119,7 @@ def lane_record(ui=125e-12, end=64e-9, first_sample=180e-12, phase=37, duty=0.5,
 def write_record(path, record, columns=COLUMNS):
     """Table in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
     table = np.column_stack([record[name] for name in columns])
-    header = " " + "".join(f"{name:<15}" for name in columns)
+    header = " " + " ".join(f"{name:<14}" for name in columns)
     body = "\n".join(" " + "  ".join(f"{value:.7e}" for value in row) + " " for row in table)
     Path(path).write_text(header + "\n" + body + "\n")
     return path

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 import prbs_post
-from prbs_post import MeasurementError, measure, read_record
+from prbs_post import SLICER_P, MeasurementError, measure, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "measure" / "prbs_post.py"
@@ -117,6 +117,35 @@ def test_rising_edges_times_and_glitch():
     wave[(time > 700e-12) & (time < 710e-12)] = 0.55
     edges = prbs_post.rising_edges(time, wave, 0.6, 0.12)
     assert np.allclose(edges, [110e-12, 610e-12], atol=1e-15)
+
+
+def test_best_eye_looks_either_side_of_the_clock():
+    unit = 125e-12
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 8)
+    instants = (np.arange(bits.size) + 0.5) * unit
+    time = np.arange(0, bits.size * unit, 1e-12)
+    slot = np.minimum((time / unit).astype(int), bits.size - 1)
+    phase = time / unit - slot
+    level = np.where(bits[slot] == 1, 0.020, -0.020)
+    for late in (True, False):
+        # the data is settled only in one half of each bit, 30 ps away from the instant
+        settled = phase > 0.74 if late else phase < 0.26
+        differential = np.where(settled, level, 0.0)
+        assert prbs_post.vertical_eye(np.interp(instants, time, differential), bits) == pytest.approx(0.0)
+        assert prbs_post.best_eye(time, differential, instants, bits, unit) == pytest.approx(0.040)
+
+
+def test_best_eye_stays_within_half_a_unit_interval():
+    unit = 125e-12
+    bits = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 8)
+    instants = (np.arange(bits.size) + 0.5) * unit
+    time = np.arange(0, bits.size * unit, 1e-12)
+    slot = np.minimum((time / unit).astype(int), bits.size - 1)
+    # the previous bit's level is what sits one UI away, so a search of a
+    # whole UI would report a wide-open eye where the signal is late by a bit
+    late_slot = np.maximum(slot - 1, 0)
+    differential = np.where(bits[late_slot] == 1, 0.020, -0.020)
+    assert prbs_post.best_eye(time, differential, instants, bits, unit) < 0.0
 
 
 def test_vertical_eye_in_both_orders():
@@ -244,7 +273,7 @@ def test_too_few_rows_fails(tmp_path, make_record, save_record):
 
 def test_nan_fails(tmp_path, make_record, save_record):
     record, _ = make_record()
-    record["v(xlane.vp)"][1000] = np.nan
+    record[SLICER_P][1000] = np.nan
     path = save_record(tmp_path / "prbs.txt", record)
     with pytest.raises(MeasurementError, match="NaN"):
         read_record(path)
@@ -276,7 +305,7 @@ def test_script_prints_figures(tmp_path, make_record, save_record):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["errors", "bits", "eye_mv", "power_mw", "ipd0_ua"]
+    assert [line.split(" = ")[0] for line in lines] == ["errors", "bits", "eye_mv", "eye_clock_mv", "power_mw", "ipd0_ua"]
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     assert figures["errors"] == 0
     assert figures["eye_mv"] == pytest.approx(40.0, abs=0.01)

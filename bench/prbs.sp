@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+* prbs.sp : four periods of PRBS7 at 8 Gb/s through the whole lane
+* ----------------------------------------------------------------------------
+* The source holds 20 uA from t = 0, so the operating point is the settled
+* DC loop. The first clock edge sits at the centre of the typical eye and is
+* the same at every corner.
+
+.param clock_period=500p clock_delay=320p
+vsup   vsrc   0      dc {vdd} sin({vdd} 15m 150meg)
+.include $ROOT/bench/prbs7_8g.inc
+.include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/clocks_running.inc
+xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 vdd 0 rx_lane
+
+.control
+set num_threads=1
+save v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd)
+tran 1p 63.6n 0 5p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata prbs.txt v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd)
+.endc
+.end

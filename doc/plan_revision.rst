@@ -1,0 +1,128 @@
+Front-end plan, revision 1
+==========================
+
+This revision changes the plan of the receiver lane's front end and DC
+loop after the first transistor runs. Everything not named here stands as in
+the architecture document (margin-receiver architecture, sections 1 to 9).
+All figures are schematic runs of the lane bench with estimated wire loads
+(ngspice 45, IHP SG13G2 models), unless marked as hand estimates.
+
+1 Why the plan changed
+----------------------
+
+A self-biased inverter in SG13G2 at L = 0.13 um (Wp = 2 Wn) gives the
+figures in the next table. They were read from the operating point of one
+inverter with input and output shorted through 10 MOhm.
+
+=========  =========  ===========  ==========  ===========  =========
+Corner     Id/Wn      gm/Wn        Cgg/Wn      gm/(2 pi C)  Trip
+=========  =========  ===========  ==========  ===========  =========
+tt         22 uA/um   0.43 mS/um   4.0 fF/um   17.2 GHz     0.617 V
+ss_hot     10.8 uA/um 0.25 mS/um   3.7 fF/um   10.8 GHz     0.582 V
+ss_cold    5.4 uA/um  0.18 mS/um   3.7 fF/um   7.8 GHz      0.579 V
+ff_cold    46 uA/um   0.71 mS/um   4.2 fF/um   26.6 GHz     0.651 V
+=========  =========  ===========  ==========  ===========  =========
+
+Cgg here includes both overlap capacitances but no Miller multiplication and
+no junction capacitance. The intrinsic gain gm/gds is 17 to 19 at every
+corner.
+
+The plan's third inner pole, at the TIA output, is set by the output
+stage's own output resistance in parallel with RF. With ro3 near 17/gm3 and
+RF near 13 kOhm, that node sits near 0.5 to 1 GHz for any stage size,
+because gm3/C_out is bounded by the inverter's own gm/C. The plan's first
+cut (RF 12 kOhm, RF2 3 kOhm, A0 about 47) had a loop crossover of 2.2 GHz
+with -24 deg of phase margin and 17 dB of peaking at tt.
+
+2 TIA
+-----
+
+Each TIA (main and replica) now has four inverters. Three sit inside RF as
+before, RF2 stays around the middle one, and a fourth, diode-connected
+inverter loads the TIA output. The load sets the output stage's gain to
+gm3/gmd, a ratio of like devices, and puts the output pole at gmd/C_out,
+above 5 GHz at tt. The load is outside RF and carries no signal current of
+its own.
+
+=====================  ======================  =========================
+Quantity               Plan                    Revision 1, tt
+=====================  ======================  =========================
+RF                     11 to 15 kOhm           5.2 kOhm (rppd)
+RF2                    not set                 1.63 kOhm (rppd)
+Input inverter         near 25.5 fF gate       Wn 8 um, Wp 16 um
+Middle inverter                                Wn 5 um, Wp 10 um
+Output inverter                                Wn 4 um, Wp 8 um
+Output load            none                    diode inverter, Wn 3.2 um
+A0 (dc loop gain)      8 to 12                 4.1 (12.1 dB)
+Loop crossover         3 GHz                   1.36 GHz
+Loop phase margin      70 deg                  72 deg
+=====================  ======================  =========================
+
+All devices are at L = 0.13 um.
+
+3 CTLE
+------
+
+The CTLE keeps its form (degenerated inverter into a diode-connected
+inverter load), but its gain at 100 MHz is near 0 dB instead of -9 to -6 dB,
+because RF fell by 2.5 times and the transimpedance must still reach 68
+dBOhm. The load is a weak NMOS (1.2 um) with a strong PMOS (4.8 um), which
+lifts the load's trip point and with it the slicer common mode. The
+degeneration is 1.35 kOhm rppd with 65 fF cap_cmim on each source, a zero
+near 1.8 GHz.
+
+4 DC loop
+---------
+
+The error amplifier keeps the NMOS input pair (W/L 16/2 um, weak
+inversion) with its tail to vss, but its output is no longer a plain
+five-transistor stage. The pair drives two PMOS diode mirrors, one mirrored
+straight to the output and one folded through a cascoded NMOS mirror, so
+that the output can swing below the tail node and the gain reaches 57 dB.
+The tail is 0.6 to 0.8 uA from a weak-inversion beta-multiplier reference
+(4:1 NMOS pair, 93 kOhm rppd) with a start-up path. The sense low-pass is
+65 kOhm rhigh into 1 pF cap_cmim (pole 1.4 to 2.9 MHz), the integrating
+capacitor 2 pF. The sink is an NMOS of W/L 4/0.5 um over 5 kOhm rppd, about
+100 uS at 20 uA. Its copy, gate at vss, has 0.4 fF less drain capacitance
+than the conducting sink.
+
+5 Results of revision 1
+-----------------------
+
+The next table holds the lane benches of this revision with stand-in
+slicer loads of 4 fF on each input. They are schematic runs.
+
+==========================  =======  =======  ========  ========
+Figure                      tt       ss_hot   ss_cold   ff_cold
+==========================  =======  =======  ========  ========
+Transimpedance, dBOhm       68.9     69.8     67.4      66.7
+Bandwidth, GHz              3.21     1.40     0.75      5.49
+Peaking, dB                 0.97     0.0      0.0       3.42
+TIA loop gain at dc, dB     12.1     6.4      0.9       16.5
+TIA loop crossover, GHz     1.36     0.57     0.14      2.46
+TIA loop phase margin, deg  72       99       149       56
+Noise, uA rms               0.38     0.33     0.36      0.54
+Supply gain, dB             -29.3    -39.2    -40.3     -22.7
+DC loop crossover, MHz      0.25     0.19     0.15      0.29
+DC loop phase margin, deg   77       79       80        78
+DC loop corner, MHz         0.20     0.15     0.12      0.24
+Offset, mV (no mismatch)    0.30     0.44     0.39      0.22
+Slicer common mode, V       0.651    0.611    0.598     0.693
+Start-up settling, us       3.2      4.1      5.2       2.6
+==========================  =======  =======  ========  ========
+
+The bandwidth row (3.5 GHz at every corner) is not reached at tt, and is
+far from reach at the slow corners, where the inverter's gm falls by 2.4
+to 4 times and the TIA loop gain collapses, because the middle stage's gain
+gm2·RF2 and the first stage's transconductance both follow gm. A hand
+estimate for a second-order TIA at ss_cold with RF of 2.5 kOhm, C_T of 50
+fF and a Butterworth response at 3.5 GHz asks for an amplifier gain-bandwidth
+of 9.6 GHz, above the 7.8 GHz of one unloaded inverter at that corner.
+The fast corner peaks by 3.4 dB because the same gm rises by 1.6 times.
+
+6 Open points
+-------------
+
+- The slicer (StrongARM, clock buffer, SR latch) is still being designed.
+- Supply rejection at ff_cold is 2.7 dB from its limit before mismatch.
+- The slicer common mode falls 2 mV below the 0.60 V window at ss_cold.
