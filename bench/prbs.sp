@@ -6,11 +6,9 @@
 * the same at every corner.
 
 .param clock_period=500p clock_delay=320p
-vsup   vsrc   0      dc {vdd} sin({vdd} 15m 150meg)
 .include $ROOT/bench/prbs7_8g.inc
-.include $ROOT/bench/lane_fixture.inc
+.include $ROOT/bench/prbs_lane.inc
 .include $ROOT/bench/clocks_running.inc
-xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 vdd 0 rx_lane
 
 .control
 set num_threads=1

@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# Makefile : set-up, main PRBS run, tests and review runs
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/margin_receiver.toml
+SIM     := signoff sim $(CONFIG)
+PYTHON  := python3
+RUNS    := build/signoff/margin_receiver.sim
+
+.PHONY: all deps sources prbs test signoff pending review kickback clean
+
+all: test
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+deps:
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed" >&2; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+sources:
+	$(PYTHON) measure/prbs_source.py
+
+# ----------------------------------------------------------------------------
+# Main run: PRBS7 at 8 Gb/s, typical corner
+# ----------------------------------------------------------------------------
+
+prbs: deps
+	$(SIM) prbs --corner tt
+	$(PYTHON) measure/eye_plot.py $(RUNS).prbs/spec/prbs/tt/prbs.txt doc/eye_tt.png
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config; \
+	done
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
+
+# ----------------------------------------------------------------------------
+# Design-review runs, recorded in doc/review_runs.txt
+# ----------------------------------------------------------------------------
+
+REVIEW_RUNS := stage_gbw:tt stage_gbw:ss_hot stage_gbw:ff_cold \
+	tia_loop:tt tia_loop:ss_hot tia_loop:ss_cold tia_loop:ff_cold \
+	ac:ss_hot ac:ss_cold ac:ff_cold \
+	ctle_ac:tt ctle_ac:ss_hot ctle_ac:ss_cold ctle_ac:ff_cold \
+	psrr:tt psrr:ss_hot psrr:ss_cold psrr:ff_cold \
+	dcoc_sweep:ss_cold dc_loop:ss_cold offset:ss_cold startup:ss_cold \
+	slicer_resolve:ss_cold
+
+review: deps
+	@{ echo "# Written by 'make review' from signoff sim runs of the schematic. Do not edit."; \
+	  for run in $(REVIEW_RUNS); do \
+	    out=$$($(SIM) $${run%%:*} --corner $${run##*:} 2>&1) || { echo "$$out" >&2; exit 1; }; \
+	    echo "$$out" | grep -v '^Not a sign-off'; \
+	  done; \
+	  out=$$($(MAKE) --no-print-directory kickback 2>&1) || { echo "$$out" >&2; exit 1; }; \
+	  echo "$$out" | grep '^kick_mv'; \
+	} > doc/review_runs.txt.new
+	mv doc/review_runs.txt.new doc/review_runs.txt
+
+kickback: deps
+	$(SIM) prbs --corner tt
+	$(SIM) prbs_held --corner tt
+	$(PYTHON) measure/kickback.py $(RUNS).prbs/spec/prbs/tt/prbs.txt $(RUNS).prbs_held/spec/prbs_held/tt/prbs.txt
+
+clean:
+	rm -rf build spec

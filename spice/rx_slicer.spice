@@ -1,0 +1,75 @@
+* ----------------------------------------------------------------------------
+* rx_slicer.spice : StrongARM slicer with clock buffer and SR latch
+* ----------------------------------------------------------------------------
+* The tail switch and the precharge release follow the clk pin directly, so
+* sampling has no buffer delay. A cap_cmim pushes the tail below ground
+* during evaluation, because at ss_cold a 0.60 V common mode leaves the input
+* pair and the latch too little overdrive to regenerate in time.
+
+.subckt rx_slicer inp inn clk q qb vdd vss
+
+* ----------------------------------------------------------------------------
+* Clock buffer
+* ----------------------------------------------------------------------------
+
+* delayed clock
+xrdel   clk    clkrc  vss    rppd w=0.5u l=2.5u                      ; sets the precharge edge 62 ps after the clk fall
+xcdel   vss    clkrc  vss    vss  sg13_lv_nmos w=1u   l=1u   ng=1   ; gate cap tracks tox, so the RC moves less than rppd alone
+xdeln   clkdb  clkrc  vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xdelp   clkdb  clkrc  vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* precharge gate
+* The gate follows the clk pin through the transmission gate while the
+* delayed clock is low, so evaluation starts on the pin's own edge. The
+* precharge starts only when the delayed clock falls, 250 ps plus the delay
+* after sampling, midway between two other phases' sampling edges.
+xpren   clk    clkdb  pre    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xprep   clk    clkrc  pre    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xclkbn  clkb   clk    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xclkbp  clkb   clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xprehi  pre    clkb   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; holds pre high through evaluation against node coupling
+xprekp  pre    clkdb  vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper from the clk fall to the precharge edge
+
+* tail boost
+xbstn   boost  clk    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=2   ; drives the 40 fF boost cap within 15 ps
+xbstp   boost  clk    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=4
+xcbst   boost  tailcap cap_cmim w=5u l=5u                            ; takes the tail 0.3 to 0.5 V below ground
+xrst    tailcap boost vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; empties the cap during precharge
+xtail   tail   clk    tailcap vss sg13_lv_nmos w=4u   l=0.13u ng=4   ; below 200 Ohm with its source below ground
+
+* ----------------------------------------------------------------------------
+* StrongARM latch
+* ----------------------------------------------------------------------------
+
+* input pair
+xinp    drainp inp    tail   vss  sg13_lv_nmos w=2u   l=0.25u ng=2   ; most current per fF at 0.60 V, near 5 fF per input
+xinn    drainn inn    tail   vss  sg13_lv_nmos w=2u   l=0.25u ng=2
+
+* latch
+xlatnp  setb   resetb drainp vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small, the output cap sets the regeneration time
+xlatnn  resetb setb   drainn vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xlatpp  setb   resetb vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xlatpn  resetb setb   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* precharge
+xpreop  setb   pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; recovers from below ground within 190 ps at ss_cold
+xpreon  resetb pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xpredp  drainp pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xpredn  drainn pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* SR latch
+* ----------------------------------------------------------------------------
+* The setb and resetb transistors sit at the foot of each NAND stack, so
+* both latch outputs see the same gate capacitance whatever state is held.
+
+xsetpa  q      setb   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; drives 5 fF and the other NAND
+xsetpb  q      qb     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xsetna  qfoot  setb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xsetnb  q      qb     qfoot  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xrstpa  qb     resetb vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xrstpb  qb     q      vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+xrstna  qbfoot resetb vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xrstnb  qb     q      qbfoot vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+
+.ends rx_slicer
