@@ -120,9 +120,46 @@ fF and a Butterworth response at 3.5 GHz asks for an amplifier gain-bandwidth
 of 9.6 GHz, above the 7.8 GHz of one unloaded inverter at that corner.
 The fast corner peaks by 3.4 dB because the same gm rises by 1.6 times.
 
-6 Open points
--------------
+6 Open points of revision 1
+---------------------------
 
 - The slicer (StrongARM, clock buffer, SR latch) is still being designed.
 - Supply rejection at ff_cold is 2.7 dB from its limit before mismatch.
 - The slicer common mode falls 2 mV below the 0.60 V window at ss_cold.
+
+7 Revision 2
+------------
+
+The review of revision 1 showed that the loop gain and the CTLE gain both
+followed the inverter gm over corners. The TIA loop gain moved from 0.9 to
+16.5 dB, because the input stage's transconductance and the middle stage's
+gain gm2·RF2 both track gm, and the CTLE gain fell at ff_cold, because its
+degenerated Gm saturates near 1/Rs while the load's gm keeps rising. Two
+changes follow.
+
+- The middle TIA stage carries a diode-connected inverter as well, beside
+  RF2, so its gain is near gm2/gmd at every corner. RF2 rises to 3.85 kOhm
+  and still sets the input impedance at m1.
+- The CTLE load is degenerated like the driver (1.15 kOhm rppd in each
+  source), so the CTLE gain tends to the ratio of the two rppd resistors.
+
+The sizes were then set again for the best bandwidth at tt that keeps the
+transimpedance at 69 dBOhm, the peaking below 1 dB and the slicer common
+mode inside its window at tt, ss_cold and ff_cold.
+
+==========================  =======  =======  ========  ========
+Figure                      tt       ss_hot   ss_cold   ff_cold
+==========================  =======  =======  ========  ========
+Transimpedance, dBOhm       69.5     69.7     69.0      69.0
+Bandwidth, GHz              2.68     1.87     1.49      3.55
+Peaking, dB                 0.65     0.43     0.24      0.52
+TIA loop gain at dc, dB     17.1     13.8     11.4      19.7
+TIA loop phase margin, deg  64       68       73        64
+Noise, uA rms               0.30     0.28     0.25      0.32
+Supply gain, dB             -29.2    -39.2    -39.9     -22.4
+Slicer common mode, V       0.656    0.618    0.605     0.695
+==========================  =======  =======  ========  ========
+
+The transimpedance and peaking rows now hold at every corner with stand-in
+slicer loads, at the cost of 0.5 GHz of bandwidth at tt. The bandwidth row
+is still missed at every corner.

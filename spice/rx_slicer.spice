@@ -31,8 +31,13 @@ xprehi  pre    clkb   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; holds pre
 xprekp  pre    clkdb  vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper from the clk fall to the precharge edge
 
 * tail boost
+* The boost node falls with clk but rises only after the delayed clock has
+* fallen too. The tail switch is then off, so the cap's return step stays
+* off the held drains, whose difference would reach the inputs.
 xbstn   boost  clk    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=2   ; drives the 40 fF boost cap within 15 ps
-xbstp   boost  clk    vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=4
+xbstnd  boost  clkrc  vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbstpd  bstmid clkrc  vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
+xbstp   boost  clk    bstmid vdd  sg13_lv_pmos w=4u   l=0.13u ng=2   ; recharges the cap well before the next edge
 xcbst   boost  tailcap cap_cmim w=5u l=5u                            ; takes the tail 0.3 to 0.5 V below ground
 xrst    tailcap boost vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; empties the cap during precharge
 xtail   tail   clk    tailcap vss sg13_lv_nmos w=4u   l=0.13u ng=4   ; below 200 Ohm with its source below ground
@@ -44,6 +49,10 @@ xtail   tail   clk    tailcap vss sg13_lv_nmos w=4u   l=0.13u ng=4   ; below 200
 * input pair
 xinp    drainp inp    tail   vss  sg13_lv_nmos w=2u   l=0.25u ng=2   ; most current per fF at 0.60 V, near 5 fF per input
 xinn    drainn inn    tail   vss  sg13_lv_nmos w=2u   l=0.25u ng=2
+
+* kickback neutralization
+xneup   drainn inp    drainn vss  sg13_lv_nmos w=1u   l=0.25u ng=1   ; half the pair, both ends on the far drain
+xneun   drainp inn    drainp vss  sg13_lv_nmos w=1u   l=0.25u ng=1
 
 * latch
 xlatnp  setb   resetb drainp vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small, the output cap sets the regeneration time
