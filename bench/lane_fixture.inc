@@ -4,6 +4,9 @@
 * The deck drives vsrc with its supply source, pd_src with its photocurrent
 * and ck0 to ck3 with clocks_running.inc or clocks_held.inc.
 
+* lane netlist
+.include $ROOT/spice/rx_lane.spice
+
 * photodiode and hybrid bond
 vipd   pd_src pd     0
 cpd    pd     0      20f
