@@ -7,7 +7,7 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  := python3
 RUNS    := build/signoff/margin_receiver.sim
 
-.PHONY: all deps sources prbs test signoff pending review kickback clean
+.PHONY: all deps sources prbs plots test signoff pending review kickback clean
 
 all: test
 
@@ -30,6 +30,11 @@ sources:
 prbs: deps
 	$(SIM) prbs --corner tt
 	$(PYTHON) measure/eye_plot.py $(RUNS).prbs/spec/prbs/tt/prbs.txt doc/eye_tt.png
+
+plots: deps
+	$(SIM) ac
+	$(PYTHON) measure/ac_plot.py doc/ac_corners.png \
+	  $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(RUNS).ac/spec/ac/$(corner)/ac.txt)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

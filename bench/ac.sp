@@ -28,5 +28,10 @@ if peaking_db < 0
   let peaking_db = 0
 end
 print zt_dbohm bw_ghz peaking_db
+
+* response for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt zt
 .endc
 .end

@@ -86,17 +86,17 @@ let vlow  = 0.1*v(vdd)[0]
 * finds no crossing and its figure is not printed.
 
 meas tran edge060p when v(clk0)=vhalf rise=1 from=1.95n to=2.1n
-meas tran q060p    when v(q0)=vhigh   rise=1 from=1.95n to=2.45n
-meas tran qb060p   when v(qb0)=vlow   fall=1 from=1.95n to=2.45n
+meas tran q060p    when v(q0)=vhigh   rise=1 from=1.95n to=2.495n
+meas tran qb060p   when v(qb0)=vlow   fall=1 from=1.95n to=2.495n
 meas tran edge060n when v(clk0)=vhalf rise=1 from=2.45n to=2.6n
-meas tran q060n    when v(q0)=vlow    fall=1 from=2.45n to=2.95n
-meas tran qb060n   when v(qb0)=vhigh  rise=1 from=2.45n to=2.95n
+meas tran q060n    when v(q0)=vlow    fall=1 from=2.45n to=2.995n
+meas tran qb060n   when v(qb0)=vhigh  rise=1 from=2.45n to=2.995n
 meas tran edge072p when v(clk0)=vhalf rise=1 from=3.95n to=4.1n
-meas tran q072p    when v(q0)=vhigh   rise=1 from=3.95n to=4.45n
-meas tran qb072p   when v(qb0)=vlow   fall=1 from=3.95n to=4.45n
+meas tran q072p    when v(q0)=vhigh   rise=1 from=3.95n to=4.495n
+meas tran qb072p   when v(qb0)=vlow   fall=1 from=3.95n to=4.495n
 meas tran edge072n when v(clk0)=vhalf rise=1 from=4.45n to=4.6n
-meas tran q072n    when v(q0)=vlow    fall=1 from=4.45n to=4.95n
-meas tran qb072n   when v(qb0)=vhigh  rise=1 from=4.45n to=4.95n
+meas tran q072n    when v(q0)=vlow    fall=1 from=4.45n to=4.995n
+meas tran qb072n   when v(qb0)=vhigh  rise=1 from=4.45n to=4.995n
 
 let resolve_ps_cm060 = 1e12*max(max(q060p, qb060p) - edge060p, max(q060n, qb060n) - edge060n)
 let resolve_ps_cm072 = 1e12*max(max(q072p, qb072p) - edge072p, max(q072n, qb072n) - edge072n)

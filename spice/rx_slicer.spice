@@ -4,7 +4,7 @@
 * The tail switch and the precharge release follow the clk pin directly, so
 * sampling has no buffer delay. A cap_cmim pushes the tail below ground
 * during evaluation, because at ss_cold a 0.60 V common mode leaves the input
-* pair and the latch too little overdrive to regenerate in time.
+* pair and the latch too little overdrive to regenerate within the period.
 
 .subckt rx_slicer inp inn clk q qb vdd vss
 
@@ -13,33 +13,37 @@
 * ----------------------------------------------------------------------------
 
 * delayed clock
-xrdel   clk    clkrc  vss    rppd w=0.5u l=2.5u                      ; sets the precharge edge 62 ps after the clk fall
-xcdel   vss    clkrc  vss    vss  sg13_lv_nmos w=1u   l=1u   ng=1   ; gate cap tracks tox, so the RC moves less than rppd alone
+xrdel   clk    clkrc  vss    rppd w=0.5u l=1u                       ; RC of the precharge delay, about 0.8 kOhm
+xcdel   vss    clkrc  vss    vss  sg13_lv_nmos w=2u   l=1u    ng=1   ; gate cap falls as rppd rises with the corner
 xdeln   clkdb  clkrc  vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xdelp   clkdb  clkrc  vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 
 * precharge gate
-* The gate follows the clk pin through the transmission gate while the
-* delayed clock is low, so evaluation starts on the pin's own edge. The
-* precharge starts only when the delayed clock falls, 250 ps plus the delay
-* after sampling, midway between two other phases' sampling edges.
+* pre follows the clk pin through the transmission gate while the delayed
+* clock is low, so evaluation starts on the pin's own edge. The gate closes
+* as the delayed clock rises and opens again as it falls, 250 ps plus the
+* delay after sampling, which puts the precharge edge midway between two
+* other phases' sampling edges.
 xpren   clk    clkdb  pre    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xprep   clk    clkrc  pre    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xclkbn  clkb   clk    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xclkbp  clkb   clk    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xprehi  pre    clkb   vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; holds pre high through evaluation against node coupling
-xprekp  pre    clkdb  vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper from the clk fall to the precharge edge
+xprep   clk    clkrc  pre    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   ; wide, so the RC rather than the inverter sets the edge
+xclkbn  clkb   clk    vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xclkbp  clkb   clk    vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xprehi  pre    clkb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   ; finishes the rise that the gate leaves at 0.5 V
+xprekp  pre    clkdb  vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; weak keeper from the clk fall to the precharge edge
 
 * tail boost
-* The boost node falls with clk but rises only after the delayed clock has
-* fallen too. The tail switch is then off, so the cap's return step stays
-* off the held drains, whose difference would reach the inputs.
-xbstn   boost  clk    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=2   ; drives the 40 fF boost cap within 15 ps
-xbstnd  boost  clkrc  vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xbstpd  bstmid clkrc  vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
-xbstp   boost  clk    bstmid vdd  sg13_lv_pmos w=4u   l=0.13u ng=2   ; recharges the cap well before the next edge
-xcbst   boost  tailcap cap_cmim w=5u l=5u                            ; takes the tail 0.3 to 0.5 V below ground
-xrst    tailcap boost vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; empties the cap during precharge
+* The boost node falls with clk but rises only once clkbb has fallen too.
+* The tail switch is then off, so the cap's return step stays off the held
+* drains, whose difference would otherwise reach the inputs at the sampling
+* edge of the phase two steps on.
+xclkbbn clkbb  clkb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xclkbbp clkbb  clkb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xbstn   boost  clk    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=2   ; pulls the 40 fF cap down within 20 ps
+xbstnd  boost  clkbb  vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbstpd  bstmid clkbb  vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=2   ; series pair recharges the cap within 200 ps at ss_cold
+xbstp   boost  clk    bstmid vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+xcbst   boost  tailcap cap_cmim w=5u l=5u                            ; takes the tail 0.3 to 0.4 V below ground
+xrst    tailcap clkb  vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; empties the cap while clk is low
 xtail   tail   clk    tailcap vss sg13_lv_nmos w=4u   l=0.13u ng=4   ; below 200 Ohm with its source below ground
 
 * ----------------------------------------------------------------------------
@@ -47,12 +51,12 @@ xtail   tail   clk    tailcap vss sg13_lv_nmos w=4u   l=0.13u ng=4   ; below 200
 * ----------------------------------------------------------------------------
 
 * input pair
-xinp    drainp inp    tail   vss  sg13_lv_nmos w=2u   l=0.25u ng=2   ; most current per fF at 0.60 V, near 5 fF per input
-xinn    drainn inn    tail   vss  sg13_lv_nmos w=2u   l=0.25u ng=2
+xinp    drainp inp    tail   vss  sg13_lv_nmos w=1u   l=0.25u ng=2   ; length with most current per fF at 0.60 V
+xinn    drainn inn    tail   vss  sg13_lv_nmos w=1u   l=0.25u ng=2
 
 * kickback neutralization
-xneup   drainn inp    drainn vss  sg13_lv_nmos w=1u   l=0.25u ng=1   ; half the pair, both ends on the far drain
-xneun   drainp inn    drainp vss  sg13_lv_nmos w=1u   l=0.25u ng=1
+xneup   drainn inp    drainn vss  sg13_lv_nmos w=0.5u l=0.25u ng=1   ; half the pair, both ends on the far drain
+xneun   drainp inn    drainp vss  sg13_lv_nmos w=0.5u l=0.25u ng=1
 
 * latch
 xlatnp  setb   resetb drainp vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small, the output cap sets the regeneration time
@@ -61,7 +65,7 @@ xlatpp  setb   resetb vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 xlatpn  resetb setb   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * precharge
-xpreop  setb   pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; recovers from below ground within 190 ps at ss_cold
+xpreop  setb   pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; recovers from below ground within 170 ps at ss_cold
 xpreon  resetb pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 xpredp  drainp pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 xpredn  drainn pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1

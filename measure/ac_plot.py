@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# ac_plot.py : front-end transimpedance over corners
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+
+def read_response(path):
+    """Frequency and transimpedance in dBOhm from the ac bench's wrdata table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or lines[0].split()[:2] != ["frequency", "zt"]:
+        raise ValueError(f"{path}: not an ac.txt table of frequency and zt")
+    table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    return table[:, 0], table[:, 1]
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        print("usage: ac_plot.py PNG CORNER=ac.txt ...", file=sys.stderr)
+        return 2
+    figure, axes = plt.subplots(figsize=(4.0, 3.0), dpi=100)
+    try:
+        for item in arguments[1:]:
+            corner, path = item.split("=", 1)
+            frequency, response = read_response(path)
+            axes.semilogx(frequency / 1e9, response, label=corner, linewidth=1)
+    except ValueError as error:
+        print(f"ac_plot: {error}", file=sys.stderr)
+        return 1
+    axes.set_xlim(0.01, 20)
+    axes.set_ylim(50, 75)
+    axes.axhline(68, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("vp - vn over photocurrent (dBOhm)")
+    axes.set_title("front end, schematic", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(arguments[0])
+    print(f"ac plot written to {arguments[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
