@@ -16,5 +16,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata prbs.txt v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd)
+
+* swing at the slicers without kickback
+let differential = v(xlane.xcore.vp) - v(xlane.xcore.vn)
+meas tran highest max differential from=2n
+meas tran lowest min differential from=2n
+let swing_mv = (highest - lowest) * 1e3
+print swing_mv
 .endc
 .end

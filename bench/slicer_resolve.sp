@@ -73,7 +73,7 @@ cqb3     qb3     0     5f
 .control
 set num_threads=1
 save v(vdd) v(clk0) v(q0) v(qb0) v(xs0.pre) i(vdd) i(vclk0)
-tran 1p 5n 0 5p
+tran 1p 5.1n 0 5p
 
 let vhalf = 0.5*v(vdd)[0]
 let vhigh = 0.9*v(vdd)[0]
@@ -82,21 +82,22 @@ let vlow  = 0.1*v(vdd)[0]
 * ----------------------------------------------------------------------------
 * Resolve time, slicer 0
 * ----------------------------------------------------------------------------
-* Each window closes before the next clk0 edge, so a wrong or late decision
-* finds no crossing and its figure is not printed.
+* Each window closes 560 ps after its edge. The next decision cannot reach
+* q and qb by then, and a wrong or later one finds no crossing, so its
+* figure is not printed.
 
 meas tran edge060p when v(clk0)=vhalf rise=1 from=1.95n to=2.1n
-meas tran q060p    when v(q0)=vhigh   rise=1 from=1.95n to=2.495n
-meas tran qb060p   when v(qb0)=vlow   fall=1 from=1.95n to=2.495n
+meas tran q060p    when v(q0)=vhigh   rise=1 from=1.95n to=2.57n
+meas tran qb060p   when v(qb0)=vlow   fall=1 from=1.95n to=2.57n
 meas tran edge060n when v(clk0)=vhalf rise=1 from=2.45n to=2.6n
-meas tran q060n    when v(q0)=vlow    fall=1 from=2.45n to=2.995n
-meas tran qb060n   when v(qb0)=vhigh  rise=1 from=2.45n to=2.995n
+meas tran q060n    when v(q0)=vlow    fall=1 from=2.45n to=3.07n
+meas tran qb060n   when v(qb0)=vhigh  rise=1 from=2.45n to=3.07n
 meas tran edge072p when v(clk0)=vhalf rise=1 from=3.95n to=4.1n
-meas tran q072p    when v(q0)=vhigh   rise=1 from=3.95n to=4.495n
-meas tran qb072p   when v(qb0)=vlow   fall=1 from=3.95n to=4.495n
+meas tran q072p    when v(q0)=vhigh   rise=1 from=3.95n to=4.57n
+meas tran qb072p   when v(qb0)=vlow   fall=1 from=3.95n to=4.57n
 meas tran edge072n when v(clk0)=vhalf rise=1 from=4.45n to=4.6n
-meas tran q072n    when v(q0)=vlow    fall=1 from=4.45n to=4.995n
-meas tran qb072n   when v(qb0)=vhigh  rise=1 from=4.45n to=4.995n
+meas tran q072n    when v(q0)=vlow    fall=1 from=4.45n to=5.07n
+meas tran qb072n   when v(qb0)=vhigh  rise=1 from=4.45n to=5.07n
 
 let resolve_ps_cm060 = 1e12*max(max(q060p, qb060p) - edge060p, max(q060n, qb060n) - edge060n)
 let resolve_ps_cm072 = 1e12*max(max(q072p, qb072p) - edge072p, max(q072n, qb072n) - edge072n)
