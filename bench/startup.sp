@@ -25,10 +25,10 @@ tran 5n 40u 0 20n uic
 let vdiff = v(xlane.vp) - v(xlane.vn)
 let error = abs(vdiff - op1.settled)
 let sink  = -i(vsink)
-meas tran final_error_mv find error at=40u
+meas tran final_error find error at=40u
 meas tran sink_end find sink at=40u
 meas tran last_out when error=6m cross=last
-let final_error_mv = final_error_mv * 1e3
+let final_error_mv = final_error * 1e3
 let sink_ua        = sink_end * 1e6
 let settle_us      = last_out * 1e6
 
