@@ -32,7 +32,7 @@ prbs: deps
 	$(PYTHON) measure/eye_plot.py $(RUNS).prbs/spec/prbs/tt/prbs.txt doc/eye_tt.png
 
 plots: deps
-	$(SIM) ac
+	-$(SIM) ac
 	$(PYTHON) measure/ac_plot.py doc/ac_corners.png \
 	  $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(RUNS).ac/spec/ac/$(corner)/ac.txt)
 
@@ -67,10 +67,15 @@ REVIEW_RUNS := stage_gbw:tt stage_gbw:ss_hot stage_gbw:ff_cold \
 	dcoc_sweep:ss_cold dc_loop:ss_cold offset:ss_cold startup:ss_cold \
 	slicer_resolve:ss_cold
 
+# A missed row exits 1 and is recorded like any other figure. A run that
+# printed no figure, or a measure that found nothing, stops the target.
 review: deps
 	@{ echo "# Written by 'make review' from signoff sim runs of the schematic. Do not edit."; \
 	  for run in $(REVIEW_RUNS); do \
-	    out=$$($(SIM) $${run%%:*} --corner $${run##*:} 2>&1) || { echo "$$out" >&2; exit 1; }; \
+	    bench=$${run%%:*}; corner=$${run##*:}; \
+	    out=$$($(SIM) $$bench --corner $$corner 2>&1); status=$$?; \
+	    if [ $$status -gt 1 ] || ! echo "$$out" | grep -Eq "^$$bench $$corner( mismatch)?: .*=" \
+	       || echo "$$out" | grep -q "found nothing"; then echo "$$out" >&2; exit 1; fi; \
 	    echo "$$out" | grep -v '^Not a sign-off'; \
 	  done; \
 	  out=$$($(MAKE) --no-print-directory kickback 2>&1) || { echo "$$out" >&2; exit 1; }; \
@@ -79,8 +84,8 @@ review: deps
 	mv doc/review_runs.txt.new doc/review_runs.txt
 
 kickback: deps
-	$(SIM) prbs --corner tt
-	$(SIM) prbs_held --corner tt
+	-$(SIM) prbs --corner tt
+	-$(SIM) prbs_held --corner tt
 	$(PYTHON) measure/kickback.py $(RUNS).prbs/spec/prbs/tt/prbs.txt $(RUNS).prbs_held/spec/prbs_held/tt/prbs.txt
 
 clean:

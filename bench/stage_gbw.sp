@@ -21,10 +21,8 @@ let gain = db(v(out) / v(in))
 meas ac gain_db find gain at=10meg
 let down3 = gain_db - 3
 meas ac f3db when gain=down3 fall=1
-meas ac unity when gain=0 fall=1
 let pole_ghz  = f3db / 1e9
-let unity_ghz = unity / 1e9
 let gbw_ghz   = pole_ghz * 10^(gain_db / 20)
-print gain_db pole_ghz gbw_ghz unity_ghz
+print gain_db pole_ghz gbw_ghz
 .endc
 .end

@@ -84,6 +84,11 @@ samples of the offset bench at tt and of the supply-rejection bench at every
 corner, the PRBS run at 8 Gb/s at every corner and at 10 Gb/s at tt, and
 the design-review runs of doc/review_runs.txt.
 
+Junction areas and perimeters of every MOS come from the kit's
+sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the
+finger count ng when as and ad are left at zero. An operating-point dump
+showed as = 0.68 pm^2 and ps = 5.36 um for an NMOS of w = 2 um and ng = 2.
+
 The following were not run or are not built: the layout and its extraction,
 so no figure is extracted; the real-number model, so no model figure exists
 and the model agreement row is open; periodic noise of the clocked slicers.

@@ -47,8 +47,8 @@ finding still fails and stands in signoff/pending.
      - fatal
      - A TIA with Q near 1 peaks by 3 dB once the CTLE zero is added, and
        the slow corners bind the bandwidth.
-     - Peaking is at most 0.7 dB at every corner. The bandwidth is 2.7 GHz
-       at tt and 1.5 GHz at ss_cold, short of 3.5 GHz everywhere.
+     - Peaking is at most 1.0 dB at every corner. The bandwidth is 2.8 GHz
+       at tt and 1.6 GHz at ss_cold, short of 3.5 GHz but at ff_cold.
      - ac at every corner, tia_loop
      - open
    * - R3
@@ -68,7 +68,7 @@ finding still fails and stands in signoff/pending.
        photodiode does not, so supply ripple turns differential at ss and
        ff.
      - The source stays a fixed 25.5 fF in every bench. The nominal supply
-       gain is -22.4 dB at ff_cold and better elsewhere. The run with the
+       gain is -22.1 dB at ff_cold and better elsewhere. The run with the
        dummy raised by 10% at tt improves the gain from -29.2 to -37.3 dB,
        so the main input looks about 2 fF heavier than the replica, for a
        reason not yet found.
@@ -86,17 +86,22 @@ finding still fails and stands in signoff/pending.
      - serious
      - A minimum-length StrongARM at ss_cold has too little current to
        resolve 5 mV in time over the common-mode window.
-     - See the slicer datasheet section. The tail is pushed below ground by
-       a cap_cmim during evaluation.
-     - slicer_resolve at ss_cold
-     - see doc/review_runs.txt
+     - A cap_cmim pushes the tail about 0.45 V below ground during
+       evaluation. 5 mV now resolves at every corner, but q and qb settle
+       275 ps after the edge at ff_cold and 480 to 515 ps at the slow
+       corners, against 150 ps. The small input pair that keeps the kick
+       low gives an offset sigma of 14.6 mV against the planned 5 mV.
+     - slicer_resolve at every corner, slicer_offset with 20 samples
+     - open
    * - R7
      - serious
      - With 50% duty, precharge and regeneration of one slicer kick the
        inputs while another samples.
-     - The precharge edge is delayed by an RC in the clock buffer. The
-       decision-dependent kick is 6.8 mV at tt, above the 2 mV aim, and
-       halves the eye (14.7 mV held, 7.7 mV clocked).
+     - An RC in the clock buffer puts the precharge edge 50 to 74 ps after
+       the clock's fall, and half-size neutralization devices sit on the
+       opposite drains. The decision-dependent kick is 3.4 mV at tt in the
+       lane, above the 2 mV aim. A first slicer without neutralization
+       kicked 6.8 mV and halved the tt eye.
      - make kickback (prbs and prbs_held at tt, measure/kickback.py)
      - open
    * - R8
@@ -123,16 +128,17 @@ finding still fails and stands in signoff/pending.
      - Supply rejection under mismatch was run only at tt, where the dummy
        error is zero, while ss and ff add both terms.
      - Own row supply_rejection_mismatch_corners: 20 samples at each
-       corner. The worst is -16.8 dB at ff_cold, and -18.5 dB at tt.
+       corner. The worst is -16.4 dB at ff_cold, and -18.0 dB at tt.
      - psrr with 20 samples at every corner
      - open
    * - V1
      - fatal
      - Revision 1 had 0.75 GHz at ss_cold, where a single bit reaches 45% of
        its swing and the eye is closed, with no path to 3.5 GHz.
-     - Revision 2 reaches 1.5 GHz at ss_cold and 1.9 GHz at ss_hot. The
-       bit-error row fails at ss_hot and ss_cold (143 errors at ss_hot). A
-       PMOS well bias below vdd is one lever that remains.
+     - Revision 2 reaches 1.6 GHz at ss_cold and 2.0 GHz at ss_hot. The
+       bit-error row fails at ss_hot (72 errors) and ss_cold (115 errors)
+       and holds at tt and ff_cold. A PMOS well bias below vdd is one lever
+       that remains.
      - ac and prbs at ss_hot and ss_cold
      - open
    * - V2
@@ -149,8 +155,8 @@ finding still fails and stands in signoff/pending.
      - serious
      - A 4 fF stand-in per slicer input understates a slicer sized for 5 mV
        of offset sigma by ten times.
-     - The slicer's pair is 2 um by 0.25 um, near 5 fF per input, and
-       every lane bench now carries the four real slicers.
+     - The slicer's pair is 1 um by 0.25 um, about 1.8 fF per input, and
+       every lane bench carries the four real slicers.
      - ac at every corner with rx_slicer
      - fixed
    * - V4
@@ -165,10 +171,10 @@ finding still fails and stands in signoff/pending.
      - serious
      - A StrongARM at ss_cold and 0.60 V common mode resolves 5 mV in about
        600 ps.
-     - Tail boost below ground and an evaluation phase longer than half a
-       period (R6).
+     - Tail boost below ground and a precharge edge delayed past half a
+       period (R6). The slow corners still settle after 480 ps.
      - slicer_resolve at ss_cold
-     - see doc/review_runs.txt
+     - open
    * - V6
      - minor
      - The slicer common mode sat at 0.598 V at ss_cold.

@@ -1,0 +1,102 @@
+# margin-receiver
+
+margin-receiver is an 8 Gb/s NRZ optical receiver lane for IHP SG13G2 at
+1.2 V, for the electronic die of a co-packaged silicon-photonic WDM link. A
+20 fF waveguide photodiode, joined through a 5.5 fF hybrid bond, drives a
+multi-stage inverter TIA (three inverters inside RF, RF2 around the middle
+one). An inverter CTLE follows. A replica TIA and CTLE give the reference, so
+the four StrongARM slicers see main minus replica and supply ripple arrives
+as common mode. A DC-cancellation loop sinks the mean photocurrent at the
+main TIA input. The slicers sample on four 2 GHz phases and deliver
+quarter-rate decisions.
+
+```
+   pd ──► main TIA ─────────► main CTLE ───────┬── vp ──►┐
+    │     (3 inverters, RF, RF2)                │         ├─ rx_slicer x4 ──► d0..d3
+    │     replica TIA ──────► replica CTLE ─────┼── vn ──►┘       ▲ clk0..clk3
+    │       25.5 fF cap_cmim dummy, sink copy   │
+    └── sink ◄── degenerated NMOS ◄── integrator ◄── rhigh/cap_cmim low-pass ◄── vp, vn
+                                     (rx_dcoc)
+```
+
+## 1 Results
+
+The table below is spec/table.md of `signoff run signoff/margin_receiver.toml`
+on commit f0523a2, which ended in SIGNOFF OPEN. Every netlist is a
+schematic with estimated wire loads: no layout has been drawn, so no figure
+is extracted, and the real-number model is not built yet. Noise is
+small-signal .noise only.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz, photodiode to slicer input | at least 68 | 68.96 | dBohm | ff_cold | met on the schematic |
+| -3 dB bandwidth with the 25.5 fF source | at least 3.5 | 1.58 | GHz | ss_cold | missed on the schematic |
+| Peaking above the 100 MHz transimpedance | at most 1.5 | 0.99 | dB | tt | met on the schematic |
+| Input-referred noise, 1 MHz to 8 GHz | at most 0.6 | 0.345 | uA | ff_cold | met on the schematic |
+| Input-referred noise, stretch | at most 0.4 | 0.345 | uA | ff_cold | met on the schematic (stretch) |
+| Supply-to-differential gain, 1 MHz to 2 GHz | at most -20 | -22.1 | dB | ff_cold | met on the schematic |
+| Supply-to-differential gain, worst of 20 mismatch samples | at most -20 | -18.0 | dB | tt sample 12 | missed on the schematic |
+| Differential offset at the slicer input, worst of 20 samples | at most 6 | 3.49 | mV | tt sample 7 | met on the schematic |
+| Slicer input offset, sigma of 20 samples | reported | 14.6 | mV | tt | measured on the schematic (stretch) |
+| Phase margin of the TIA loop | at least 45 | 63.7 | deg | tt | met on the schematic |
+| Phase margin of the DC-cancellation loop | at least 45 | 74.4 | deg | ff_cold | met on the schematic |
+| Low-frequency corner of the DC-cancellation loop | at most 1 | 0.29 | MHz | ff_cold | met on the schematic |
+| Start-up from a 1 us supply ramp | at most 20 | 4.66 | us | ss_cold | met on the schematic |
+| Bit errors, PRBS7 at 8 Gb/s, typical corner | at most 0 | 0 |  | tt | met on the schematic |
+| Bit errors, PRBS7 at 8 Gb/s, every corner | at most 0 | 115 |  | ss_cold | missed on the schematic |
+| Supply power at 8 Gb/s | at most 24 | 3.32 | mW | tt | met on the schematic |
+| Bit errors, PRBS7 at 10 Gb/s, typical corner | at most 0 | 64 |  | tt | missed on the schematic (stretch) |
+| Vertical eye, model against transistors | at most 15 |  | % |  | not measured |
+| Sink current at the end of start-up (own row) | 19 to 21 | 19.86 | uA | ss_hot | met on the schematic |
+| Slicer input at the end of start-up (own row) | at most 6 | 0.005 | mV | ff_cold | met on the schematic |
+| Supply-to-differential gain, 20 samples at each corner (own row) | at most -20 | -16.4 | dB | ff_cold sample 12 | missed on the schematic |
+
+The PRBS run at tt opens an eye of 15 mV at the slicer input (best
+sampling phase) and makes no error in 489 compared bits. Its eye and the
+front end's response over corners are plotted in doc/eye_tt.png and
+doc/ac_corners.png. Every unmet row stands in signoff/pending with its best
+figure and its reason, together with the parts not built yet.
+
+## 2 Tools
+
+The project needs these tools, which the machine image provides:
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command; only its last line SIGNOFF PASS means signed off |
+| ngspice 45 | every simulation, one thread a run |
+| IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | device models (PSP, r3_cmc) |
+| Python 3 with numpy, scipy, matplotlib and pytest | measurements, plots and their tests, pinned in requirements.txt |
+| GNU make, patch, rsync | the targets below, planted faults, the copy of the locked limits |
+
+signoff judges every row of the specification from the benches in bench/.
+The project writes no runner or judge of its own for those checks.
+
+## 3 Use
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make prbs` | installs the Python packages, runs the PRBS7 lane transient at tt, prints errors, eye and power, and writes doc/eye_tt.png |
+| `make test` | installs the Python packages, runs the tests in tests/, then `signoff run` on every configuration in signoff/, and prints the pending list |
+
+Other targets are `make plots` (doc/ac_corners.png), `make review` (the
+design-review runs, recorded in doc/review_runs.txt), `make kickback` (the
+slicer kickback at tt) and `make sources` (regenerates the PRBS source files
+from measure/prbs_source.py). A single bench at a single corner runs with
+`signoff sim signoff/margin_receiver.toml BENCH --corner tt`.
+
+## 4 Repository
+
+| Folder | Holds |
+|---|---|
+| spice/ | one leaf block a file, and rx_lane.spice, the top level with wire loads |
+| bench/ | ngspice decks and the include files they share |
+| measure/ | PRBS source generator, PRBS post measurement, kickback analysis, plots |
+| signoff/ | configuration, copied locked limits, pending list |
+| tests/ | pytest tests, cases/ for own inputs, faults/ for planted fault patches |
+| doc/ | datasheet, design review, plan revision, design-failure notes, plots |
+
+The locked limits in signoff/margin_receiver.limits.toml are a copy of the
+project's lock and are never edited here.
