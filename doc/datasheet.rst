@@ -37,7 +37,9 @@ vss        ground     0 V                        also the return of the photodio
 --------
 
 The leaf blocks are listed in the next table, with their supply current at
-tt from the operating point of the lane bench.
+tt. The analog blocks' currents come from one operating point of the lane's
+blocks on separate supplies (plain ngspice), the slicer's from the
+slicer_resolve bench with its clock running at 2 GHz.
 
 ============  ============================================================  ===========
 Block         Contents                                                      Current, tt
@@ -49,20 +51,20 @@ rx_ctle_pair  two CTLEs: rppd and cap_cmim degenerated inverter into a      0.16
               rppd-degenerated diode-connected inverter
 rx_dcoc       rhigh and cap_cmim low-pass, folded NMOS-input error          3 uA
               amplifier on 2 pF, degenerated NMOS sink and its copy, bias
-rx_slicer     clock buffer with delayed precharge, StrongARM with a         see 4
-              boosted tail, NAND SR latch
+rx_slicer     clock buffer with delayed precharge, StrongARM with a         0.34 mA
+              boosted tail and neutralized pair, NAND SR latch              each, 2 GHz
 ============  ============================================================  ===========
 
 4 Performance
 -------------
 
-The next table holds every row of the specification from the run recorded in
-the README, over the four corners tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C),
-ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C). All figures are schematic.
-See the README's results table for the worst value of each row and whether
-it is met.
+Every row of the specification is listed in the README's results table,
+with its worst value over the four corners tt (1.2 V, 27 C), ss_hot (1.14 V,
+85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C) and whether it is
+met. All those figures are schematic, from the run that the README names.
 
-Figures that the benches print beside the rows, at tt, schematic:
+The benches also print figures that no row judges. The next table holds
+those at tt, from `signoff sim` of each named bench on the schematic.
 
 ================================  ==========  =========================
 Figure                            Value       Bench
@@ -73,7 +75,7 @@ DC-loop crossover                 0.26 MHz    dc_loop
 Sink current, loop settled        19.9 uA     offset
 Slicer common mode                0.656 V     offset
 CTLE gain at 100 MHz              -3.7 dB     ctle_ac
-Output-stage gain-bandwidth       6.4 GHz     stage_gbw
+Output-stage gain-bandwidth       6.6 GHz     stage_gbw
 ================================  ==========  =========================
 
 5 Verification status

@@ -13,8 +13,9 @@ architecture (doc/plan_revision.rst). Every finding keeps a run or test that
 shows it, and the runs named "make review" are recorded in
 doc/review_runs.txt.
 
-All figures below are schematic runs with estimated wire loads. No layout
-exists yet.
+All figures below are schematic runs with estimated wire loads, from
+`signoff run signoff/margin_receiver.toml` on commit f0523a2 and from
+`make review`. No layout exists yet.
 
 2 Findings
 ----------

@@ -89,8 +89,9 @@ than the conducting sink.
 5 Results of revision 1
 -----------------------
 
-The next table holds the lane benches of this revision with stand-in
-slicer loads of 4 fF on each input. They are schematic runs.
+The next table holds the lane benches of this revision (bench/*.sp), run
+in plain ngspice outside signoff with the same models, a stand-in slicer of
+4 fF on each input and no mismatch. They are schematic runs.
 
 ==========================  =======  =======  ========  ========
 Figure                      tt       ss_hot   ss_cold   ff_cold
@@ -145,7 +146,9 @@ changes follow.
 
 The sizes were then set again for the best bandwidth at tt that keeps the
 transimpedance at 69 dBOhm, the peaking below 1 dB and the slicer common
-mode inside its window at tt, ss_cold and ff_cold.
+mode inside its window at tt, ss_cold and ff_cold. The next table was run
+as the one of section 5, with the stand-in slicer. The figures with the
+final slicer are those of the README.
 
 ==========================  =======  =======  ========  ========
 Figure                      tt       ss_hot   ss_cold   ff_cold
