@@ -119,12 +119,18 @@ def test_rising_edges_times_and_glitch():
     assert np.allclose(edges, [110e-12, 610e-12], atol=1e-15)
 
 
-def test_best_eye_looks_either_side_of_the_clock():
-    unit = 125e-12
-    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 8)
+def bit_grid(bits, unit=125e-12):
+    """Sampling instants at bit centres, a 1 ps time grid and each point's bit."""
     instants = (np.arange(bits.size) + 0.5) * unit
     time = np.arange(0, bits.size * unit, 1e-12)
     slot = np.minimum((time / unit).astype(int), bits.size - 1)
+    return instants, time, slot
+
+
+def test_best_eye_looks_either_side_of_the_clock():
+    unit = 125e-12
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * 8)
+    instants, time, slot = bit_grid(bits, unit)
     phase = time / unit - slot
     level = np.where(bits[slot] == 1, 0.020, -0.020)
     for late in (True, False):
@@ -138,9 +144,7 @@ def test_best_eye_looks_either_side_of_the_clock():
 def test_best_eye_stays_within_half_a_unit_interval():
     unit = 125e-12
     bits = np.array([1, 0, 1, 1, 0, 0, 1, 0] * 8)
-    instants = (np.arange(bits.size) + 0.5) * unit
-    time = np.arange(0, bits.size * unit, 1e-12)
-    slot = np.minimum((time / unit).astype(int), bits.size - 1)
+    instants, time, slot = bit_grid(bits, unit)
     # the previous bit's level is what sits one UI away, so a search of a
     # whole UI would report a wide-open eye where the signal is late by a bit
     late_slot = np.maximum(slot - 1, 0)
