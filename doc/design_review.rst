@@ -14,7 +14,7 @@ shows it, and the runs named "make review" are recorded in
 doc/review_runs.txt.
 
 All figures below are schematic runs with estimated wire loads, from
-`signoff run signoff/margin_receiver.toml` on commit f0523a2 and from
+`signoff run signoff/margin_receiver.toml` on commit 55dca75 and from
 `make review`. No layout exists yet.
 
 2 Findings
@@ -69,8 +69,8 @@ finding still fails and stands in signoff/pending.
        photodiode does not, so supply ripple turns differential at ss and
        ff.
      - The source stays a fixed 25.5 fF in every bench. The nominal supply
-       gain is -22.1 dB at ff_cold and better elsewhere. The run with the
-       dummy raised by 10% at tt improves the gain from -29.2 to -37.3 dB,
+       gain is -22.2 dB at ff_cold and better elsewhere. The run with the
+       dummy raised by 10% at tt improves the gain from -29.6 to -36.6 dB,
        so the main input looks about 2 fF heavier than the replica, for a
        reason not yet found.
      - psrr at every corner, its dummy_gain_db figure
@@ -129,7 +129,7 @@ finding still fails and stands in signoff/pending.
      - Supply rejection under mismatch was run only at tt, where the dummy
        error is zero, while ss and ff add both terms.
      - Own row supply_rejection_mismatch_corners: 20 samples at each
-       corner. The worst is -16.4 dB at ff_cold, and -18.0 dB at tt.
+       corner. The worst is -16.5 dB at ff_cold, and -18.1 dB at tt.
      - psrr with 20 samples at every corner
      - open
    * - V1

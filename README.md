@@ -22,7 +22,7 @@ quarter-rate decisions.
 ## 1 Results
 
 The table below is spec/table.md of `signoff run signoff/margin_receiver.toml`
-on commit f0523a2, which ended in SIGNOFF OPEN. Every netlist is a
+on commit 55dca75, which ended in SIGNOFF OPEN. Every netlist is a
 schematic with estimated wire loads: no layout has been drawn, so no figure
 is extracted, and the real-number model is not built yet. Noise is
 small-signal .noise only.
@@ -34,8 +34,8 @@ small-signal .noise only.
 | Peaking above the 100 MHz transimpedance | at most 1.5 | 0.99 | dB | tt | met on the schematic |
 | Input-referred noise, 1 MHz to 8 GHz | at most 0.6 | 0.345 | uA | ff_cold | met on the schematic |
 | Input-referred noise, stretch | at most 0.4 | 0.345 | uA | ff_cold | met on the schematic (stretch) |
-| Supply-to-differential gain, 1 MHz to 2 GHz | at most -20 | -22.1 | dB | ff_cold | met on the schematic |
-| Supply-to-differential gain, worst of 20 mismatch samples | at most -20 | -18.0 | dB | tt sample 12 | missed on the schematic |
+| Supply-to-differential gain, 1 MHz to 2 GHz | at most -20 | -22.2 | dB | ff_cold | met on the schematic |
+| Supply-to-differential gain, worst of 20 mismatch samples | at most -20 | -18.1 | dB | tt sample 12 | missed on the schematic |
 | Differential offset at the slicer input, worst of 20 samples | at most 6 | 3.49 | mV | tt sample 7 | met on the schematic |
 | Slicer input offset, sigma of 20 samples | reported | 14.6 | mV | tt | measured on the schematic (stretch) |
 | Phase margin of the TIA loop | at least 45 | 63.7 | deg | tt | met on the schematic |
@@ -49,7 +49,7 @@ small-signal .noise only.
 | Vertical eye, model against transistors | at most 15 |  | % |  | not measured |
 | Sink current at the end of start-up (own row) | 19 to 21 | 19.86 | uA | ss_hot | met on the schematic |
 | Slicer input at the end of start-up (own row) | at most 6 | 0.005 | mV | ff_cold | met on the schematic |
-| Supply-to-differential gain, 20 samples at each corner (own row) | at most -20 | -16.4 | dB | ff_cold sample 12 | missed on the schematic |
+| Supply-to-differential gain, 20 samples at each corner (own row) | at most -20 | -16.5 | dB | ff_cold sample 12 | missed on the schematic |
 
 The PRBS run at tt opens an eye of 15 mV at the slicer input (best
 sampling phase) and makes no error in 489 compared bits. Its eye and the
