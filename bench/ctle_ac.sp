@@ -10,8 +10,8 @@ ipd    0      pd_src dc 20u ac 1
 .include $ROOT/bench/clocks_held.inc
 
 * TIA driving the CTLE under test
-xtia   pd     inr    outm   outr   outm   outr   vdd 0 rx_tia_pair
-xctle  outm   outr   vp     vn     vdd    0      rx_ctle_pair
+xtia   pd     inr    outm   outr   outm   outr   vnw vpw vdd 0 rx_tia_pair
+xctle  outm   outr   vp     vn     vnw    vpw    vdd    0      rx_ctle_pair
 xs0    vp vn clk0 d0 db0 vdd 0 rx_slicer
 xs1    vp vn clk1 d1 db1 vdd 0 rx_slicer
 xs2    vp vn clk2 d2 db2 vdd 0 rx_slicer
@@ -20,7 +20,8 @@ isink  pd     0      dc 20u
 
 * CTLE pair for the common-mode sweep
 vin    cin    0      dc 0.6
-xsweep cin    cin    cm     cmr    vdd    0      rx_ctle_pair
+xsweep cin    cin    cm     cmr    vnw    vpw    vdd    0      rx_ctle_pair
+xwell  vnw    vpw    vdd    0      rx_well_bias
 
 .control
 set num_threads=1

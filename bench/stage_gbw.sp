@@ -9,7 +9,7 @@ xn     out    in     0      0      sg13_lv_nmos w=4.2u l=0.13u ng=2
 xp     out    in     vdd    vdd    sg13_lv_pmos w=8.4u l=0.13u ng=2
 xdn    out    out    0      0      sg13_lv_nmos w=4.1u l=0.13u ng=2
 xdp    out    out    vdd    vdd    sg13_lv_pmos w=8.2u l=0.13u ng=2
-xload  out    out    co     cr     vdd    0      rx_ctle_pair
+xload  out    out    co     cr     vdd    0      vdd    0      rx_ctle_pair
 rbias  out    in     10meg
 vdrive drv    0      dc 0 ac 1
 cdrive drv    in     1

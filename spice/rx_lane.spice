@@ -11,9 +11,10 @@
 * Front end
 * ----------------------------------------------------------------------------
 
-xtia   pd   inr  fbm  outr outm outr vdd vss  rx_tia_pair
-xctle  outm outr vp   vn   vdd  vss  rx_ctle_pair
+xtia   pd   inr  fbm  outr outm outr vnw vpw vdd vss  rx_tia_pair
+xctle  outm outr vp   vn   vnw  vpw  vdd vss       rx_ctle_pair
 xdcoc  vp   vn   sink inr  vdd  vss  rx_dcoc
+xwell  vnw  vpw  vdd  vss  rx_well_bias
 
 * ----------------------------------------------------------------------------
 * Slicers
@@ -23,6 +24,18 @@ xs0    vp   vn   clk0 d0   db0  vdd  vss  rx_slicer
 xs1    vp   vn   clk1 d1   db1  vdd  vss  rx_slicer
 xs2    vp   vn   clk2 d2   db2  vdd  vss  rx_slicer
 xs3    vp   vn   clk3 d3   db3  vdd  vss  rx_slicer
+
+* ----------------------------------------------------------------------------
+* Wells of the drawn pairs
+* ----------------------------------------------------------------------------
+* The isolated p-well and its ring are devices that Magic does not extract,
+* so they stand here for schematic and extracted runs alike. The nwell's
+* junction to the substrate is the kit's deep-nwell diode, an estimate.
+
+xisot  vpw  vdd  vss  isolbox  w=20u l=20u          ; TIA pair p-well, estimated
+xisoc  vpw  vdd  vss  isolbox  w=15u l=10u          ; CTLE pair p-well, estimated
+xnwt   vnw  vss  ddnwpsub  w=25u l=30u              ; TIA pair nwell, estimated
+xnwc   vnw  vss  ddnwpsub  w=20u l=15u              ; CTLE pair nwell, estimated
 
 * ----------------------------------------------------------------------------
 * Wire loads
