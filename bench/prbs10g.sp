@@ -9,14 +9,15 @@
 .include $ROOT/bench/prbs7_10g.inc
 .include $ROOT/bench/prbs_lane.inc
 .include $ROOT/bench/clocks_running.inc
+.include $ROOT/bench/probe_10g.inc
 
 .control
 set num_threads=1
-save v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd)
+save v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd) v(clka) v(ap_p) v(ap_n) v(qa)
 tran 1p 51n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata prbs.txt v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd)
+wrdata prbs.txt v(d0) v(d1) v(d2) v(d3) v(clk0) v(clk1) v(clk2) v(clk3) v(xlane.xcore.vp) v(xlane.xcore.vn) v(vdd) i(vidd) i(vipd) v(clka) v(ap_p) v(ap_n) v(qa)
 .endc
 .end

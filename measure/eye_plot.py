@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from prbs_post import (SLICER_N, SLICER_P, START_UP, MeasurementError, clock_edges,
-                       clock_period, read_record, supply_threshold)
+                       clock_period, LANE, read_record, supply_threshold)
 
 
 def fold(record, start=START_UP):
@@ -31,7 +31,7 @@ def main(arguments):
         print("usage: eye_plot.py RECORD PNG", file=sys.stderr)
         return 2
     try:
-        offsets, traces = fold(read_record(arguments[0]))
+        offsets, traces = fold(read_record(arguments[0], LANE))
     except MeasurementError as error:
         print(f"eye_plot: {error}", file=sys.stderr)
         return 1

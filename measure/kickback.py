@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from prbs_post import (CLOCKS, SLICER_N, SLICER_P, START_UP, MeasurementError,
-                       clock_hysteresis, read_record, rising_edges, sample_stream,
+                       clock_hysteresis, LANE, read_record, rising_edges, sample_stream,
                        supply_threshold)
 
 WINDOW = 20e-12
@@ -82,7 +82,7 @@ def main(arguments):
         print("usage: kickback.py CLOCKED_RECORD HELD_RECORD", file=sys.stderr)
         return 2
     try:
-        clocked, held = (read_record(resolve(name)) for name in arguments)
+        clocked, held = (read_record(resolve(name), LANE) for name in arguments)
         figures = measure(clocked, held)
     except MeasurementError as error:
         print(f"kickback: {error}", file=sys.stderr)

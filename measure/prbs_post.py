@@ -19,7 +19,9 @@ SLICER_N  = "v(xlane.xcore.vn)"
 SUPPLY    = "v(vdd)"
 SUPPLY_I  = "i(vidd)"
 DIODE_I   = "i(vipd)"
-COLUMNS   = ("time",) + DECISIONS + CLOCKS + (SLICER_P, SLICER_N, SUPPLY, SUPPLY_I, DIODE_I)
+PROBE     = ("v(clka)", "v(ap_p)", "v(ap_n)", "v(qa)")
+LANE      = ("time",) + DECISIONS + CLOCKS + (SLICER_P, SLICER_N, SUPPLY, SUPPLY_I, DIODE_I)
+COLUMNS   = LANE + PROBE
 
 START_UP        = 2e-9
 READ_DELAY      = 0.8
@@ -28,6 +30,8 @@ SPACING_LIMIT   = 0.25
 MIN_ROWS        = 100
 MIN_BITS        = 480
 DIODE_TOLERANCE = 0.05e-6
+MIN_PROBES      = 20
+PROBE_MISSES    = 0.1          # of the probe cycles, at most, off the best split
 
 
 class MeasurementError(Exception):
@@ -210,6 +214,97 @@ def vertical_eye(differential, expected):
     return float(ones.min() - zeros.max())
 
 
+def horizontal_eye(time, differential, instants, expected, unit_interval, step=1e-12):
+    """Horizontal opening around the instants, at the eye's vertical centre.
+
+    The centre is taken at the best phase within half a UI. Returns the
+    opening's left and right ends as offsets from the instants, or None where
+    the eye is closed at the instants themselves.
+    """
+    reach = int(round(unit_interval / step))
+    offsets = np.arange(-reach, reach + 1) * step
+    ones_min, zeros_max = [], []
+    for offset in offsets:
+        sampled = np.interp(instants + offset, time, differential)
+        ones_min.append(sampled[expected == 1].min())
+        zeros_max.append(sampled[expected == 0].max())
+    ones_min, zeros_max = np.array(ones_min), np.array(zeros_max)
+
+    near = np.abs(offsets) <= unit_interval / 2
+    best = np.flatnonzero(near)[np.argmax((ones_min - zeros_max)[near])]
+    centre = 0.5 * (ones_min[best] + zeros_max[best])
+    is_open = (ones_min > centre) & (zeros_max < centre)
+    if not is_open[reach]:
+        return None
+    left = reach
+    while left > 0 and is_open[left - 1]:
+        left -= 1
+    right = reach
+    while right < offsets.size - 1 and is_open[right + 1]:
+        right += 1
+    return float(offsets[left]), float(offsets[right])
+
+
+# ----------------------------------------------------------------------------
+# Probe slicer
+# ----------------------------------------------------------------------------
+
+def probe_cycles(record, threshold, start=START_UP):
+    """Step offsets from the probe clock edges, and whether the decision followed the step."""
+    time = record["time"]
+    edges = rising_edges(time, record[PROBE[0]], threshold, clock_hysteresis(threshold))
+    if edges.size < 2:
+        raise MeasurementError(f"{PROBE[0]} shows no clock edges")
+    period = float(np.median(np.diff(edges)))
+    differential = record[PROBE[1]] - record[PROBE[2]]
+
+    offsets, followed = [], []
+    for edge in edges:
+        if edge < start or edge + READ_DELAY * period > time[-1]:
+            continue
+        window = (time >= edge - period / 2) & (time <= edge + period / 2)
+        wave, when = differential[window], time[window]
+        positive = wave > 0
+        crossings = np.flatnonzero(positive[1:] != positive[:-1])
+        if crossings.size == 0:
+            continue
+        if crossings.size > 1:
+            raise MeasurementError(f"probe input crosses zero {crossings.size} times "
+                                   f"around the clock edge at {edge:g} s")
+        k = crossings[0]
+        crossing = when[k] - wave[k] * (when[k + 1] - when[k]) / (wave[k + 1] - wave[k])
+        decided_high = np.interp(edge + READ_DELAY * period, time, record[PROBE[3]]) > threshold
+        offsets.append(crossing - edge)
+        followed.append(decided_high == (wave[-1] > 0))
+    return np.array(offsets), np.array(followed, dtype=bool)
+
+
+def sampling_delay(offsets, followed):
+    """Effective sampling instant after the clock edge.
+
+    A step that comes before the instant is followed by the decision, one that
+    comes after it is not. The instant is placed at the split of the sorted
+    offsets that leaves the fewest cycles on the wrong side.
+    """
+    if offsets.size < MIN_PROBES:
+        raise MeasurementError(f"{offsets.size} probe cycles, at least {MIN_PROBES} needed")
+    order = np.argsort(offsets)
+    offsets, followed = offsets[order], followed[order]
+    if followed.all() or not followed.any():
+        raise MeasurementError("the probe steps do not bracket the sampling instant")
+
+    # misses for a split after position k: late steps followed, early steps not
+    late_followed = np.concatenate((np.cumsum(followed[::-1])[::-1], [0]))
+    early_missed = np.concatenate(([0], np.cumsum(~followed)))
+    misses = late_followed + early_missed
+    split = int(np.argmin(misses))
+    if misses[split] > PROBE_MISSES * offsets.size:
+        raise MeasurementError(f"{misses[split]} of {offsets.size} probe decisions off the best split")
+    if split == 0 or split == offsets.size:
+        raise MeasurementError("the probe steps do not bracket the sampling instant")
+    return 0.5 * float(offsets[split - 1] + offsets[split])
+
+
 # ----------------------------------------------------------------------------
 # Supply and photodiode
 # ----------------------------------------------------------------------------
@@ -260,6 +355,10 @@ def measure(record, pattern=None):
     eye = best_eye(record["time"], slicer_input, instants, expected, period / 4)
     power = supply_power(record["time"], record[SUPPLY], record[SUPPLY_I])
 
+    delay = sampling_delay(*probe_cycles(record, supply_threshold(record)))
+    opening = horizontal_eye(record["time"], slicer_input, instants + delay, expected, period / 4)
+    left, right = opening if opening is not None else (0.0, 0.0)
+
     return {
         "errors":   errors,
         "bits":     int(decisions.size),
@@ -267,6 +366,10 @@ def measure(record, pattern=None):
         "eye_clock_mv": eye_clock * 1e3,
         "power_mw": power * 1e3,
         "ipd0_ua":  ipd0 * 1e6,
+        "sample_delay_ps": delay * 1e12,
+        "eye_width_ps":    (right - left) * 1e12,
+        "eye_left_ps":     left * 1e12,
+        "eye_right_ps":    right * 1e12,
     }
 
 

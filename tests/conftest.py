@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 from prbs_post import COLUMNS, SLICER_N, SLICER_P  # noqa: E402
-from prbs_source import prbs7, pwl_points      # noqa: E402
+from prbs_source import (PROBE_AMPLITUDE, PROBE_COMMON, PROBE_EDGE,  # noqa: E402
+                          prbs7, probe_points, pwl_points)
 
 # Times are built on a 0.5 ps integer grid so that every corner is exact.
 TICK = 0.5e-12
@@ -39,7 +40,7 @@ def pwl(knots, grid):
 def lane_record(ui=125e-12, end=64e-9, first_sample=180e-12, phase=37, duty=0.5,
                 latch_delay=100e-12, errors_at=(), invert=False, swap_inputs=False,
                 power=6.5e-3, ipd_start=20e-6, ipd_sign=1.0, held=False, step=10e-12,
-                kick=None):
+                kick=None, probe_delay=35e-12, probe_period=None):
     """Synthetic wrdata record of the lane, with what a measurement should find."""
     pattern = prbs7()
     ui_t, period_t = ticks(ui), 4 * ticks(ui)
@@ -106,6 +107,25 @@ def lane_record(ui=125e-12, end=64e-9, first_sample=180e-12, phase=37, duty=0.5,
     ipd = np.interp(time, [t * 1e-12 for t, _ in source], [i for _, i in source])
     ipd[time < ui] = ipd_start
     record["i(vipd)"] = ipd_sign * ipd
+
+    # probe slicer: its decision follows the input at probe_delay after its edge
+    probe_period = 4 * ui if probe_period is None else probe_period
+    steps = probe_points(probe_period)
+    probe = pwl([(ticks(t * 1e-12), PROBE_AMPLITUDE * sign) for t, sign in steps], grid)
+    edges_t = ticks(1e-9) + ticks(probe_period) * np.arange(int(end / probe_period) + 1)
+    probe_clock, probe_latch = [(0, 0.0)], [(0, 0.0)]
+    for rise in edges_t[edges_t + ticks(probe_period) < end_t]:
+        fall = rise + ticks(probe_period) // 2
+        probe_clock += [(rise - half_clock, 0.0), (rise + half_clock, VDD),
+                        (fall - half_clock, VDD), (fall + half_clock, 0.0)]
+        sampled = np.interp(rise + ticks(probe_delay), grid, probe)
+        switch = rise + ticks(latch_delay)
+        probe_latch += [(switch - half_latch, probe_latch[-1][1]),
+                        (switch + half_latch, VDD * (sampled > 0))]
+    record["v(clka)"] = pwl(probe_clock, grid)
+    record["v(ap_p)"] = PROBE_COMMON + probe / 2
+    record["v(ap_n)"] = PROBE_COMMON - probe / 2
+    record["v(qa)"] = pwl(probe_latch, grid)
 
     truth = {
         "instants":  instants_t * TICK,

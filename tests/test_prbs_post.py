@@ -85,10 +85,11 @@ def test_rising_edge_of_the_clock_is_used(make_record, monkeypatch):
 
     rising = prbs_post.rising_edges
 
-    def falling(time, wave, threshold, hysteresis):
-        return rising(time, -wave, -threshold, hysteresis)
+    def falling_edges(record, threshold):
+        return [rising(record["time"], -record[name], -threshold,
+                       prbs_post.clock_hysteresis(threshold)) for name in prbs_post.CLOCKS]
 
-    monkeypatch.setattr(prbs_post, "rising_edges", falling)
+    monkeypatch.setattr(prbs_post, "clock_edges", falling_edges)
     assert measure(record)["eye_mv"] < 10.0
 
 
@@ -309,7 +310,9 @@ def test_script_prints_figures(tmp_path, make_record, save_record):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["errors", "bits", "eye_mv", "eye_clock_mv", "power_mw", "ipd0_ua"]
+    assert [line.split(" = ")[0] for line in lines] == ["errors", "bits", "eye_mv", "eye_clock_mv", "power_mw", "ipd0_ua",
+                                                     "sample_delay_ps", "eye_width_ps",
+                                                     "eye_left_ps", "eye_right_ps"]
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     assert figures["errors"] == 0
     assert figures["eye_mv"] == pytest.approx(40.0, abs=0.01)
@@ -336,3 +339,73 @@ def test_script_fails_without_run_folder():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Sampling instant and horizontal eye
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay", [35e-12, 70e-12, -20e-12])
+def test_probe_finds_its_sampling_delay(make_record, delay):
+    record, _ = make_record(probe_delay=delay)
+    threshold = prbs_post.supply_threshold(record)
+    found = prbs_post.sampling_delay(*prbs_post.probe_cycles(record, threshold))
+    assert found == pytest.approx(delay, abs=1.5e-12)
+
+
+def test_probe_at_ten_gigabit(make_record):
+    record, _ = make_record(ui=100e-12, end=51.05e-9, phase=90, probe_delay=45e-12)
+    assert measure(record)["sample_delay_ps"] == pytest.approx(45.0, abs=1.5)
+
+
+def test_inverted_probe_decisions_fail(make_record):
+    record, _ = make_record()
+    record["v(qa)"] = 1.2 - record["v(qa)"]
+    with pytest.raises(MeasurementError, match="bracket|off the best split"):
+        measure(record)
+
+
+def test_probe_without_steps_fails(make_record):
+    record, _ = make_record()
+    record["v(ap_p)"] = np.full_like(record["time"], 0.67)
+    record["v(ap_n)"] = np.full_like(record["time"], 0.65)
+    with pytest.raises(MeasurementError, match="probe cycles"):
+        measure(record)
+
+
+def test_split_picks_fewest_misses_in_both_orders():
+    offsets = np.array([-10, -5, 0, 5, 10, 15, 20, 25, 30, 35] * 2, dtype=float) * 1e-12
+    followed = offsets < 12e-12
+    followed[3] = False                      # one stray miss below the instant
+    for order in (slice(None), slice(None, None, -1)):
+        assert prbs_post.sampling_delay(offsets[order], followed[order]) == pytest.approx(12.5e-12)
+
+
+def trapezoid_eye(left, right, unit=125e-12, count=64):
+    """Alternating bits whose eye is open, at zero, from left to right of each instant."""
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0] * (count // 8))
+    instants, time, slot = bit_grid(bits, unit)
+    offset = time - instants[slot]
+    level = np.where(bits[slot] == 1, 0.020, -0.020)
+    inside = (offset > left) & (offset < right)
+    return time, np.where(inside, level, -level), instants, bits
+
+
+@pytest.mark.parametrize("left, right", [(-20e-12, 30e-12), (-30e-12, 20e-12)])
+def test_horizontal_eye_ends_in_both_orders(left, right):
+    time, differential, instants, bits = trapezoid_eye(left, right)
+    found = prbs_post.horizontal_eye(time, differential, instants, bits, 125e-12)
+    assert found[0] == pytest.approx(left, abs=1.5e-12)
+    assert found[1] == pytest.approx(right, abs=1.5e-12)
+
+
+def test_horizontal_eye_closed_at_the_instant():
+    time, differential, instants, bits = trapezoid_eye(15e-12, 45e-12)
+    assert prbs_post.horizontal_eye(time, differential, instants, bits, 125e-12) is None
+
+
+def test_eye_width_of_the_synthetic_lane(make_record):
+    figures = measure(make_record(probe_delay=0.0)[0])
+    assert figures["eye_left_ps"] < 0 < figures["eye_right_ps"]
+    assert figures["eye_width_ps"] == pytest.approx(
+        figures["eye_right_ps"] - figures["eye_left_ps"])

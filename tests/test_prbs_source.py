@@ -125,7 +125,29 @@ def test_generator_is_deterministic(tmp_path):
     first = [path.read_text() for path in prbs_source.write_includes(tmp_path)]
     second = [path.read_text() for path in prbs_source.write_includes(tmp_path)]
     assert first == second
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["prbs7_10g.inc", "prbs7_8g.inc"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == [
+        "prbs7_10g.inc", "prbs7_8g.inc", "probe_10g.inc", "probe_8g.inc"]
+
+
+@pytest.mark.parametrize("name", ["probe_8g.inc", "probe_10g.inc"])
+def test_committed_probe_is_current(name):
+    text = (ROOT / "bench" / name).read_text()
+    assert text == prbs_source.probe_text(name, prbs_source.PROBES[name])
+
+
+def test_probe_steps_land_on_their_offsets():
+    period = 500e-12
+    points = prbs_source.probe_points(period, offsets=np.array([-40e-12, 0.0, 60e-12]))
+    centres = [(a[0] + b[0]) / 2 for a, b in zip(points[1::2], points[2::2])]
+    first = (prbs_source.PROBE_FIRST_EDGE + prbs_source.PROBE_START * period) * 1e12
+    assert centres == pytest.approx([first - 40, first + 500, first + 1060])
+    signs = [sign for _, sign in points]
+    assert signs[:7] == [1, 1, -1, -1, 1, 1, -1]
+
+
+def test_probe_offsets_wider_than_a_period_fail():
+    with pytest.raises(ValueError):
+        prbs_source.probe_points(100e-12, offsets=np.array([0.0, 90e-12, -90e-12]))
 
 
 def test_unit_interval_must_exceed_edge():
