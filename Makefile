@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
-# Makefile : set-up, main PRBS run, tests and review runs
+# Makefile : set-up, layouts, PRBS run, tests and review runs
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/margin_receiver.toml
-SIM     := signoff sim $(CONFIG)
-PYTHON  := python3
-RUNS    := build/signoff/margin_receiver.sim
+CONFIG   := signoff/margin_receiver.toml
+SIM      := signoff sim $(CONFIG)
+PYTHON   := python3
+RUNS     := build/signoff/margin_receiver.sim
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps sources prbs plots test signoff pending review kickback clean
+.PHONY: all deps sources prbs plots test signoff pending review kickback layouts pwell clean
 
 all: test
 
@@ -45,7 +47,7 @@ test: deps
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
-signoff:
+signoff: layouts
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \
@@ -54,6 +56,17 @@ signoff:
 pending:
 	@echo "Open items in signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || echo "  none"
+
+# ----------------------------------------------------------------------------
+# Layouts
+# ----------------------------------------------------------------------------
+
+layouts:
+	@command -v klayout >/dev/null || { echo "klayout is not installed" >&2; exit 1; }
+	$(KLAYOUT) layout/pwell_test.py
+
+pwell: layouts
+	signoff run signoff/pwell_test.toml
 
 # ----------------------------------------------------------------------------
 # Design-review runs, recorded in doc/review_runs.txt
