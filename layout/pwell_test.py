@@ -27,9 +27,11 @@ layout.dbu = 0.001
 top = layout.create_cell("pwell_test")
 
 
+# A DTrans of two whole numbers is read as a rotation and a mirror flag, so
+# the offset is always passed as a vector.
 def place(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
     return cell
 
 
