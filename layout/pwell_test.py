@@ -28,7 +28,7 @@ top = layout.create_cell("pwell_test")
 
 
 # A DTrans of two whole numbers is read as a rotation and a mirror flag, so
-# the offset is always passed as a vector.
+# offsets are always passed as vectors.
 def place(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
@@ -40,7 +40,7 @@ def rect(layer, x1, y1, x2, y2):
 
 
 def label(layer, text, x, y):
-    top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(x, y)))
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
 # ----------------------------------------------------------------------------
