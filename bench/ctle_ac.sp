@@ -21,7 +21,7 @@ isink  pd     0      dc 20u
 * CTLE pair for the common-mode sweep
 vin    cin    0      dc 0.6
 xsweep cin    cin    cm     cmr    vnw    vpw    vdd    0      rx_ctle_pair
-xwell  vnw    vpw    vdd    0      rx_well_bias
+xwell  vnw    vpw    vdd    0      ctl    ctl    rx_well_bias
 
 .control
 set num_threads=1

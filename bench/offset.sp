@@ -8,7 +8,8 @@ vsup   vsrc   0      dc {vdd}
 ipd    0      pd_src dc 20u
 .include $ROOT/bench/lane_fixture.inc
 .include $ROOT/bench/clocks_held.inc
-xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm sink vdd 0 rx_lane_core
+xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm sink vnw vpw vdd 0 rx_lane_core
+xwell  vnw    vpw    vdd    0      ctl    ctl    rx_well_bias
 vsink  sink   pd     0
 
 .control

@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * Wire loads are the kit's cparasitic at 0.15 fF/um, each with its length.
 * rx_lane_core brings out the two loop-break points (RF's far end and the
-* DC-loop sink), which rx_lane ties, so that the loop benches can probe them.
+* DC-loop sink) and the two front-end wells. rx_lane ties the break points and
+* adds the well-bias block, so that the loop benches can probe all three loops.
 
-.subckt rx_lane_core pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 fbm outm sink vdd vss
+.subckt rx_lane_core pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 fbm outm sink vnw vpw vdd vss
 
 * ----------------------------------------------------------------------------
 * Front end
@@ -14,7 +15,6 @@
 xtia   pd   inr  fbm  outr outm outr vnw vpw vdd vss  rx_tia_pair
 xctle  outm outr vp   vn   vnw  vpw  vdd vss       rx_ctle_pair
 xdcoc  vp   vn   sink inr  vdd  vss  rx_dcoc
-xwell  vnw  vpw  vdd  vss  rx_well_bias
 
 * ----------------------------------------------------------------------------
 * Slicers
@@ -66,9 +66,10 @@ xwdb3  db3  vss  cparasitic c=3f
 .ends rx_lane_core
 
 * ----------------------------------------------------------------------------
-* Lane with both loops closed
+* Lane with every loop closed
 * ----------------------------------------------------------------------------
 
 .subckt rx_lane pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 vdd vss
-xcore  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm pd vdd vss  rx_lane_core
+xcore  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm pd vnw vpw vdd vss  rx_lane_core
+xwell  vnw  vpw  vdd  vss  ctl  ctl  rx_well_bias
 .ends rx_lane
