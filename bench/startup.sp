@@ -10,6 +10,10 @@
 * draw through their junctions and capacitance, summed over both wells. The
 * first 20 ns are left out of its peak, because the first steps from the
 * discharged uic state ring by a few uA while the supply is below 25 mV.
+* Gear integration is used because the trapezoidal rule rings from step to
+* step in those capacitor currents once the lane has settled.
+
+.option method=gear
 
 vsup   vsrc   0      dc {vdd} pwl(0 0 1u {vdd})
 ipd    0      pd_src dc 20u

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * well_bias.sp : forward well bias and currents at the lane's operating point
 * ----------------------------------------------------------------------------
-* The well-bias block has its own supply pin, so that its current can be read
-* apart from the lane's. The DC loop is closed and the clocks are held.
+* An ammeter in the well-bias block's supply reads its current apart from the
+* lane's. The DC loop is closed and the clocks are held.
 
 vsup   vsrc   0      dc {vdd}
 ipd    0      pd_src dc 20u
@@ -18,8 +18,9 @@ op
 let vfn_v        = v(vdd) - v(vnw)
 let vfp_v        = v(vpw)
 let vfb_max_v    = (vfn_v + vfp_v) / 2 + abs(vfn_v - vfp_v) / 2
+let vfb_min_v    = (vfn_v + vfp_v) / 2 - abs(vfn_v - vfp_v) / 2
 let well_bias_ua = i(viwell) * 1e6
 let lane_ma      = i(vidd) * 1e3
-print vfn_v vfp_v vfb_max_v well_bias_ua lane_ma
+print vfn_v vfp_v vfb_max_v vfb_min_v well_bias_ua lane_ma
 .endc
 .end

@@ -40,25 +40,26 @@ let loop_deg = 180/pi*cph(loop)
 meas ac dc_gain_db find loop_db at=1k
 meas ac peak_gain_db max loop_db
 
+let vfn_v = op1.vfn_v
+let vfp_v = op1.vfp_v
+let ctl_v = op1.ctl_v
+
 * regulating: crossover and margin
 if peak_gain_db > 0
   meas ac crossover when loop_db=0 fall=1
   meas ac phase_at find loop_deg when loop_db=0 fall=1
   let crossover_mhz    = crossover / 1e6
   let phase_margin_deg = 180 + phase_at
-  print dc_gain_db crossover_mhz phase_margin_deg
+  print crossover_mhz phase_margin_deg
 end
 
 * railed: control at a supply rail, so the bias sits at its clamp or at zero
 let railed = 0
 if peak_gain_db <= 0
-  if op1.ctl_v > op1.v(vdd) - 0.1 | op1.ctl_v < 0.1
+  if ctl_v > op1.v(vdd) - 0.1 | ctl_v < 0.1
     let railed = 1
   end
 end
-let vfn_v = op1.vfn_v
-let vfp_v = op1.vfp_v
-let ctl_v = op1.ctl_v
-print dc_gain_db railed ctl_v vfn_v vfp_v
+print railed ctl_v vfn_v vfp_v
 .endc
 .end
