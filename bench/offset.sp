@@ -12,6 +12,10 @@ xlane  pd clk0 clk1 clk2 clk3 d0 d1 d2 d3 outm outm sink vnw vpw vdd 0 rx_lane_c
 xwell  vnw    vpw    vdd    0      ctl    ctl    rx_well_bias
 vsink  sink   pd     0
 
+* Some mismatch samples at ss_cold give no operating point at the default
+* tolerance, with the isolated p-well pulled far below ground.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 op

@@ -355,22 +355,32 @@ def measure(record, pattern=None):
     eye = best_eye(record["time"], slicer_input, instants, expected, period / 4)
     power = supply_power(record["time"], record[SUPPLY], record[SUPPLY_I])
 
-    delay = sampling_delay(*probe_cycles(record, supply_threshold(record)))
-    opening = horizontal_eye(record["time"], slicer_input, instants + delay, expected, period / 4)
-    left, right = opening if opening is not None else (0.0, 0.0)
-
-    return {
+    figures = {
         "errors":   errors,
         "bits":     int(decisions.size),
         "eye_mv":   eye * 1e3,
         "eye_clock_mv": eye_clock * 1e3,
         "power_mw": power * 1e3,
         "ipd0_ua":  ipd0 * 1e6,
+    }
+
+    # A probe that gives no clean sampling instant leaves the horizontal eye
+    # unmeasured, which fails its row, while the other figures still stand.
+    try:
+        delay = sampling_delay(*probe_cycles(record, supply_threshold(record)))
+    except MeasurementError as error:
+        figures["probe_error"] = str(error)
+        return figures
+    opening = horizontal_eye(record["time"], slicer_input, instants + delay, expected, period / 4)
+    left, right = opening if opening is not None else (0.0, 0.0)
+    figures.update({
         "sample_delay_ps": delay * 1e12,
         "eye_width_ps":    (right - left) * 1e12,
         "eye_left_ps":     left * 1e12,
         "eye_right_ps":    right * 1e12,
-    }
+    })
+    return figures
+
 
 
 def format_figures(figures):
@@ -391,7 +401,10 @@ def main():
     except MeasurementError as error:
         print(f"prbs_post: {error}", file=sys.stderr)
         return 1
+    probe_error = figures.pop("probe_error", None)
     print(format_figures(figures))
+    if probe_error:
+        print(f"prbs_post: probe slicer: {probe_error}", file=sys.stderr)
     return 0
 
 

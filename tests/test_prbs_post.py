@@ -358,19 +358,42 @@ def test_probe_at_ten_gigabit(make_record):
     assert measure(record)["sample_delay_ps"] == pytest.approx(45.0, abs=1.5)
 
 
-def test_inverted_probe_decisions_fail(make_record):
+def test_inverted_probe_decisions_leave_the_width_unmeasured(make_record):
     record, _ = make_record()
     record["v(qa)"] = 1.2 - record["v(qa)"]
-    with pytest.raises(MeasurementError, match="bracket|off the best split"):
-        measure(record)
+    figures = measure(record)
+    assert "eye_width_ps" not in figures and "sample_delay_ps" not in figures
+    assert "bracket" in figures["probe_error"] or "off the best split" in figures["probe_error"]
+    assert figures["errors"] == 0
 
 
-def test_probe_without_steps_fails(make_record):
+def test_probe_without_steps_leaves_the_width_unmeasured(make_record):
     record, _ = make_record()
     record["v(ap_p)"] = np.full_like(record["time"], 0.67)
     record["v(ap_n)"] = np.full_like(record["time"], 0.65)
-    with pytest.raises(MeasurementError, match="probe cycles"):
-        measure(record)
+    figures = measure(record)
+    assert "eye_width_ps" not in figures
+    assert "probe cycles" in figures["probe_error"]
+
+
+def test_probe_misses_beyond_the_limit_fail():
+    offsets = np.arange(40, dtype=float) * 2e-12
+    followed = offsets < 40e-12
+    followed[[1, 5, 9, 30, 34]] = ~followed[[1, 5, 9, 30, 34]]
+    with pytest.raises(MeasurementError, match="off the best split"):
+        prbs_post.sampling_delay(offsets, followed)
+
+
+def test_script_prints_errors_without_a_probe(tmp_path, make_record, save_record):
+    record, _ = make_record()
+    record["v(qa)"] = np.zeros_like(record["time"])
+    save_record(tmp_path / "prbs.txt", record)
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["errors", "bits", "eye_mv", "eye_clock_mv", "power_mw", "ipd0_ua"]
+    assert "probe slicer" in result.stderr
 
 
 def test_split_picks_fewest_misses_in_both_orders():
