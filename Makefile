@@ -9,7 +9,7 @@ RUNS     := build/signoff/margin_receiver.sim
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps sources prbs plots test signoff pending review kickback layouts pwell clean
+.PHONY: all deps sources prbs plots test signoff pending review kickback layouts snapshots pwell clean
 
 all: test
 
@@ -64,6 +64,11 @@ pending:
 layouts:
 	@command -v klayout >/dev/null || { echo "klayout is not installed" >&2; exit 1; }
 	$(KLAYOUT) layout/pwell_test.py
+	$(KLAYOUT) layout/rx_pairs.py
+
+snapshots: layouts
+	$(foreach cell,rx_tia_pair rx_ctle_pair,$(KLAYOUT) layout/snapshot.py -rd gds=build/gds/$(cell).gds \
+	  -rd png=doc/layout_$(cell).png -rd width=700 -rd height=700 &&) true
 
 pwell: layouts
 	signoff run signoff/pwell_test.toml
