@@ -5,7 +5,14 @@
 * and ck0 to ck3 with clocks_running.inc or clocks_held.inc.
 
 * lane netlist
+* The blocks are included as well, so that a configuration that supplies only
+* some of them still has the others. signoff drops the copies it supplies.
 .include $ROOT/spice/rx_lane.spice
+.include $ROOT/spice/rx_tia_pair.spice
+.include $ROOT/spice/rx_ctle_pair.spice
+.include $ROOT/spice/rx_dcoc.spice
+.include $ROOT/spice/rx_slicer.spice
+.include $ROOT/spice/rx_well_bias.spice
 
 * photodiode and hybrid bond
 vipd   pd_src pd     0

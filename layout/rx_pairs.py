@@ -40,7 +40,7 @@ SIZES = {
 DECOUPLING_ROWS = 5
 
 # ----------------------------------------------------------------------------
-# Layers
+# Layers and pitches
 # ----------------------------------------------------------------------------
 
 DRAWN = {
@@ -49,32 +49,38 @@ DRAWN = {
     "Cont":      (6, 0),
     "Metal1":    (8, 0),
     "Metal2":    (10, 0),
+    "pSD":       (14, 0),
     "Via1":      (19, 0),
     "Via2":      (29, 0),
     "Metal3":    (30, 0),
-    "pSD":       (14, 0),
     "NWell":     (31, 0),
     "Via3":      (49, 0),
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
+    "EXTBlock":  (111, 0),
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
-    "EXTBlock":  (111, 0),
 }
 LABEL = {
     "Metal1": (8, 25),
     "Metal2": (10, 25),
-    "Metal3": (30, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-# PCell fingers sit 0.51 um apart, and neighbouring islands of diffusion
-# 0.21 um apart keep that pitch for their strips.
+# PCell fingers sit 0.51 um apart, and islands of diffusion 0.21 um apart
+# keep that pitch for their strips.
 PITCH = 0.51
-TRACK = 0.55
+TRACK = 0.8
+TRUNK = 0.9
 WIRE = 0.3
+
+# Gate straps of NMOS rows sit 0.9 um from the diffusion and leave on Metal3,
+# those of PMOS rows 1.7 um away and leave on Metal4, so that the two rows'
+# lines never meet in the channel.
+NMOS_STRAP = (0.9, "Metal3")
+PMOS_STRAP = (1.7, "Metal4")
 
 
 # ----------------------------------------------------------------------------
@@ -115,15 +121,15 @@ class Block:
         for level in range(low, high + 1):
             self.square(METALS[level - 1], x, y, 0.4)
 
-    # horizontal wire on Metal3 and vertical trunk on Metal2
     def hline(self, y, x1, x2, layer="Metal3"):
         self.rect(layer, min(x1, x2) - WIRE / 2, y - WIRE / 2, max(x1, x2) + WIRE / 2, y + WIRE / 2)
 
     def vline(self, x, y1, y2, layer="Metal2", width=WIRE):
         self.rect(layer, x - width / 2, min(y1, y2) - WIRE / 2, x + width / 2, max(y1, y2) + WIRE / 2)
 
-    def tap(self, net, x, y):
-        self.square("Via2", x, y, 0.19)
+    # a line on Metal3 or Metal4 dropped onto the Metal2 trunk of its net
+    def land(self, net, x, y, layer="Metal3"):
+        self.via(x, y, 2, METALS.index(layer) + 1)
         self.reach(net, y)
 
     def reach(self, net, y):
@@ -145,128 +151,138 @@ class Block:
 # Matched row of main (A) and replica (B) fingers
 # ----------------------------------------------------------------------------
 
-# Islands of diffusion are given as strings of finger letters, and a dummy
-# finger closes the row at each end. Strips between an A and a B finger are
-# shared sources, so only the TIA, whose sources are common, joins them.
-# Gates of A are strapped 0.36 um below the diffusion, gates of B 0.96 um
-# below, and both straps leave the row on the channel side. Every strip rises
-# on Metal2 to its Metal3 track above the row.
-def matched_row(block, model, width, islands, left, top, nets, tracks, columns, channel):
-    bottom = top - width
-    track_y = {net: top + 0.45 + TRACK * index for index, net in enumerate(tracks)}
-    strips, gates = [], []
+# Islands of diffusion are strings of finger letters, and a dummy finger (d)
+# closes the row at each end. A and B alternate, so the row maps onto itself
+# with A and B exchanged when it is mirrored left to right. Everything of A is
+# drawn above the diffusion and everything of B below it, as mirror images:
+# gate strap, drain track, source track where the sources are not the rail,
+# and a rail track on both sides. Main and replica nets therefore meet the
+# same wiring, which the supply rejection needs.
+def matched_row(block, model, width, islands, left, centre, nets, columns, side, strap):
+    offset, layer = strap
+    top, bottom = centre + width / 2, centre - width / 2
+    edges = {+1: ("A", top), -1: ("B", bottom)}
+    track_y = {}
+    for sign, (letter, edge) in edges.items():
+        names = dict.fromkeys([nets["D" + letter], nets["S" + letter], nets["rail"]])
+        for index, net in enumerate(names):
+            track_y[net, sign] = edge + sign * (offset + TRACK * (index + 1))
 
+    strips, gates = [], []
     x = left
     for island in ["d", *islands, "d"]:
         fingers = len(island)
         block.place(model, x, bottom, w=width * fingers, l="0.13u", ng=str(fingers))
-        for index, net in enumerate(strip_nets(island, nets)):
-            strips.append((x + 0.15 + PITCH * index, net))
-        for index, letter in enumerate(island):
-            gates.append((x + 0.405 + PITCH * index, letter))
+        strips += [(x + 0.15 + PITCH * index, net) for index, net in enumerate(strip_nets(island, nets))]
         if island == "d":
-            tie_dummy(block, x, top)
+            tie_dummy(block, x, top, bottom)
+        else:
+            gates += [(x + 0.405 + PITCH * index, letter) for index, letter in enumerate(island)]
         x += PITCH * (fingers + 1)
     right = x - 0.21
+    exit_x = right + 0.5 if side > 0 else left - 0.5
 
-    # strips up to their tracks
+    # strips up or down to their tracks
     for strip_x, net in strips:
-        block.rect("Metal1", strip_x - 0.125, top - 0.345, strip_x + 0.125, top - 0.055)
-        block.square("Via1", strip_x, top - 0.2, 0.19)
-        block.rect("Metal2", strip_x - 0.13, top - 0.345, strip_x + 0.13, track_y[net] + 0.15)
-        block.square("Via2", strip_x, track_y[net], 0.19)
+        for sign, (letter, edge) in edges.items():
+            if (net, sign) in track_y:
+                y = edge - sign * 0.2
+                block.rect("Metal1", strip_x - 0.125, y - 0.145, strip_x + 0.125, y + 0.145)
+                block.square("Via1", strip_x, y, 0.19)
+                block.rect("Metal2", strip_x - 0.1, y - sign * 0.145, strip_x + 0.1, track_y[net, sign] + sign * 0.15)
+                block.square("Via2", strip_x, track_y[net, sign], 0.19)
 
-    # tracks out to their columns
-    for net, y in track_y.items():
+    # drain tracks to the channel, the others outwards
+    for (net, sign), y in track_y.items():
         xs = [strip_x for strip_x, strip_net in strips if strip_net == net]
-        block.hline(y, min(xs + [columns[net]]), max(xs + [columns[net]]))
-        block.tap(net, columns[net], y)
+        if net in (nets["DA"], nets["DB"]):
+            block.hline(y, min(xs + [exit_x]), max(xs + [exit_x]))
+            if layer == "Metal4":
+                block.via(exit_x, y, 3, 4)
+            block.hline(y, exit_x, columns[net], layer)
+            block.land(net, columns[net], y, layer)
+        else:
+            block.hline(y, min(xs + [columns[net]]), max(xs + [columns[net]]))
+            block.land(net, columns[net], y)
 
-    # gate straps, stacked up to Metal3 beside the row
-    for level, letter in enumerate("AB"):
-        centre = bottom - 0.36 - 0.6 * level
+    # gate straps, stacked up beside the row
+    for sign, (letter, edge) in edges.items():
+        y = edge + sign * offset
         xs = [gate_x for gate_x, gate_letter in gates if gate_letter == letter]
         for gate_x in xs:
-            block.rect("GatPoly", gate_x - 0.065, centre, gate_x + 0.065, bottom - 0.18)
-            block.rect("GatPoly", gate_x - 0.15, centre - 0.18, gate_x + 0.15, centre + 0.18)
-            block.square("Cont", gate_x, centre, 0.16)
-        exit_x = right + 0.5 + 0.7 * level if channel > 0 else left - 0.5 - 0.7 * level
-        block.rect("Metal1", min(xs + [exit_x]) - 0.15, centre - 0.13, max(xs + [exit_x]) + 0.15, centre + 0.13)
-        block.via(exit_x, centre, 1, 3)
-        block.hline(centre, exit_x, columns[nets["G" + letter]])
-        block.tap(nets["G" + letter], columns[nets["G" + letter]], centre)
+            block.rect("GatPoly", gate_x - 0.065, edge + sign * 0.18, gate_x + 0.065, y)
+            block.rect("GatPoly", gate_x - 0.15, y - 0.18, gate_x + 0.15, y + 0.18)
+            block.square("Cont", gate_x, y, 0.16)
+        block.rect("Metal1", min(xs + [exit_x]) - 0.15, y - 0.13, max(xs + [exit_x]) + 0.15, y + 0.13)
+        block.via(exit_x, y, 1, METALS.index(layer) + 1)
+        block.hline(y, exit_x, columns[nets["G" + letter]], layer)
+        block.land(nets["G" + letter], columns[nets["G" + letter]], y, layer)
 
-    return right
-
-
-# A dummy's strips and gate are joined over its top edge.
-def tie_dummy(block, x, top):
-    block.rect("GatPoly", x + 0.255, top + 0.18, x + 0.555, top + 0.54)
-    block.square("Cont", x + 0.405, top + 0.36, 0.16)
-    block.rect("Metal1", x + 0.07, top - 0.1, x + 0.23, top + 0.49)
-    block.rect("Metal1", x + 0.58, top - 0.1, x + 0.74, top + 0.49)
-    block.rect("Metal1", x + 0.07, top + 0.23, x + 0.74, top + 0.49)
+    return right, track_y
 
 
-# Source and drain alternate along an island, and where the letter changes
-# the strip must be a source.
+# A single A finger turns its drain to the left and a single B finger to the
+# right, so that the alternating row stays a mirror image of itself. In a
+# two-finger island the middle strip is the shared source.
 def strip_nets(island, nets):
     if island == "d":
         return [nets["rail"]] * 2
-    changes = [index for index in range(1, len(island)) if island[index - 1] != island[index]]
-    first = "D" if changes and changes[0] % 2 else "S"
-    found = []
-    for index in range(len(island) + 1):
-        role = first if index % 2 == 0 else "SD"[first == "S"]
-        letters = {island[max(index - 1, 0)], island[min(index, len(island) - 1)]}
-        names = {nets[role + letter] for letter in letters}
-        assert len(names) == 1, f"island {island} joins {names}"
-        found.append(names.pop())
-    return found
+    if island == "A":
+        return [nets["DA"], nets["SA"]]
+    if island == "B":
+        return [nets["SB"], nets["DB"]]
+    assert island == "AB" and nets["SA"] == nets["SB"]
+    return [nets["DA"], nets["SA"], nets["DB"]]
+
+
+# A dummy's strips and gate are joined over both ends of its finger.
+def tie_dummy(block, x, top, bottom):
+    for edge, sign in ((top, +1), (bottom, -1)):
+        block.rect("GatPoly", x + 0.255, edge + sign * 0.18, x + 0.555, edge + sign * 0.54)
+        block.square("Cont", x + 0.405, edge + sign * 0.36, 0.16)
+        block.rect("Metal1", x + 0.07, edge - sign * 0.1, x + 0.23, edge + sign * 0.49)
+        block.rect("Metal1", x + 0.58, edge - sign * 0.1, x + 0.74, edge + sign * 0.49)
+        block.rect("Metal1", x + 0.07, edge + sign * 0.23, x + 0.74, edge + sign * 0.49)
 
 
 def row_width(islands):
     return PITCH * (sum(len(island) + 1 for island in islands) + 4) - 0.21
 
 
-# ----------------------------------------------------------------------------
-# Shared parts
-# ----------------------------------------------------------------------------
-
 def transistor(name):
     width, length, fingers = SIZES[name]
     return width / fingers
 
 
-# Rows are drawn in bands, NMOS left of the channel and PMOS right of it, with
-# the tops of their diffusion level so that drain tracks run straight across.
-def bands(block, rows, channel_x, nmos_right, pmos_left, columns, islands_of):
-    top = 0.0
+# Rows are drawn in bands, NMOS left of the channel and PMOS right of it, each
+# pair of rows centred on one line.
+def bands(block, rows, nmos_right, pmos_left, columns, islands_of):
     edges = {"nmos": [], "pmos": []}
+    tracks = []
+    centre, below = 0.0, None
     for nmos, pmos, nets in rows:
-        top += 1.16 + transistor(pmos)
-        for model, name, rail in (("nmos", nmos, nets["nrail"]), ("pmos", pmos, nets["prail"])):
+        count = len({nets["DA"], nets["SpA"], nets["prail"]})
+        half = transistor(pmos) / 2 + PMOS_STRAP[0] + TRACK * count + 0.15
+        centre += 0.0 if below is None else below + half + 0.4
+        below = half
+        band = {}
+        for model, name, side, strap in (("nmos", nmos, +1, NMOS_STRAP), ("pmos", pmos, -1, PMOS_STRAP)):
             width = transistor(name)
             islands = islands_of(SIZES[name][2])
-            row_nets = dict(nets, rail=rail, SA=nets["S" + model[0] + "A"], SB=nets["S" + model[0] + "B"])
-            tracks = list(dict.fromkeys(row_nets[key] for key in ("rail", "SA", "SB", "DA", "DB")))
-            if model == "nmos":
-                left = nmos_right - row_width(islands)
-                matched_row(block, model, width, islands, left, top, row_nets, tracks, columns, channel=+1)
-                edges[model].append((left, nmos_right, top - width, top))
-            else:
-                right = matched_row(block, model, width, islands, pmos_left, top, row_nets, tracks, columns, channel=-1)
-                edges[model].append((pmos_left, right, top - width, top))
-        top += 0.45 + TRACK * (len(tracks) - 1) + 0.15 + 0.35
-    return edges
+            row_nets = dict(nets, rail=nets[model[0] + "rail"], SA=nets["S" + model[0] + "A"], SB=nets["S" + model[0] + "B"])
+            left = nmos_right - row_width(islands) if side > 0 else pmos_left
+            right, band[model] = matched_row(block, model, width, islands, left, centre, row_nets, columns, side, strap)
+            edges[model].append((left, right, centre - width / 2, centre + width / 2))
+        tracks.append((centre, band))
+    return edges, tracks
 
 
 # isolated p-well round the NMOS rows, its ring tied to vdd, with a vpw tie
 def isolated_well(block, edges, tie_x):
     left = tie_x - 0.8
-    right = max(edge[1] for edge in edges) + 1.8
+    right = max(edge[1] for edge in edges) + 1.0
     bottom = min(edge[2] for edge in edges) - 1.8
-    top = max(edge[3] for edge in edges) + 1.2
+    top = max(edge[3] for edge in edges) + 1.8
     block.place("isolbox", left, bottom, l=right - left + 2.1, w=top - bottom + 2.1, cont_ring="O")
     block.place("ptap1", tie_x, bottom + 1.0, w=0.5, l=top - bottom - 2.0)
     block.label("Metal1", "vpw", tie_x + 0.25, (top + bottom) / 2)
@@ -278,8 +294,8 @@ def isolated_well(block, edges, tie_x):
 def biased_well(block, edges):
     left = min(edge[0] for edge in edges) - 0.6
     tie_x = max(edge[1] for edge in edges) + 1.2
-    bottom = min(edge[2] for edge in edges) - 1.8
-    top = max(edge[3] for edge in edges) + 1.2
+    bottom = min(edge[2] for edge in edges) - 2.2
+    top = max(edge[3] for edge in edges) + 2.2
     block.rect("NWell", left, bottom, tie_x + 1.5, top)
     block.place("ntap1", tie_x, bottom + 0.6, w=1.0, l=top - bottom - 1.2)
     block.label("Metal1", "vnw", tie_x + 0.5, (top + bottom) / 2)
@@ -294,28 +310,53 @@ def head(block, net, x_head, y, columns):
     block.reach(net, y)
 
 
-# MIM whose top plate drops from a TopMetal1 tab below it, and whose bottom
-# plate leaves from a Metal5 tab at its side. Both end on Metal4 pads.
-def mim(block, name, x_centre, y_land, side):
+# Resistor stripe with its heads dropped by Metal2 onto Metal3 lines
+def stripe(block, name, x, centre, ends):
+    width, length = SIZES[name]
+    block.place("rppd", x - width / 2, centre - length / 2, w=width, l=length, b="0")
+    for sign, line_y in zip((+1, -1), ends):
+        y = centre + sign * (length / 2 + 0.28)
+        block.via(x, y, 1, 2)
+        block.vline(x, y, line_y)
+        block.square("Via2", x, line_y, 0.19)
+
+
+# Implant and extraction blocks of a group of stripes are drawn whole, because
+# the stripes' own ones leave notches under 0.31 um where their ends differ.
+def cover(block, x1, y1, x2, y2):
+    for layer in ("pSD", "EXTBlock"):
+        block.rect(layer, x1, y1, x2, y2)
+
+
+# MIM whose top plate drops from a TopMetal1 tab beside it onto a Metal4 pad
+# at (x, y), the plate lying above the pad for rise +1 and below for -1. The
+# bottom plate leaves from a Metal5 tab on the given side, also to Metal4.
+def mim(block, name, x, y, rise, side):
     size = SIZES[name][0]
-    x, y = x_centre - size / 2, y_land + 1.31
-    block.place("cmim", x, y, w=size, l=size)
-    block.rect("TopMetal1", x_centre - 0.82, y_land - 0.82, x_centre + 0.82, y + 0.6)
-    block.square("TopVia1", x_centre, y_land, 0.42)
-    block.square("Metal5", x_centre, y_land, 0.62)
-    block.via(x_centre, y_land, 4, 5)
-    tab = x - 1.2 if side < 0 else x + size + 1.2
-    block.rect("Metal5", tab + 0.3 * side, y + size / 2 - 0.3, x_centre, y + size / 2 + 0.3)
-    block.via(tab, y + size / 2, 4, 5)
-    return (x_centre, y_land), (tab, y + size / 2)
+    near = y + rise * 1.31
+    low = min(near, near + rise * size)
+    block.place("cmim", x - size / 2, low, w=size, l=size)
+    block.rect("TopMetal1", x - 0.82, y - rise * 0.82, x + 0.82, near + rise * 0.6)
+    block.square("TopVia1", x, y, 0.42)
+    block.square("Metal5", x, y, 0.62)
+    block.via(x, y, 4, 5)
+    tab = x + side * (size / 2 + 1.2)
+    block.rect("Metal5", tab + 0.3 * side, low + size / 2 - 0.3, x, low + size / 2 + 0.3)
+    block.via(tab, low + size / 2, 4, 5)
+    return tab, low + size / 2
 
 
-# Metal4 run from a pad to a trunk, stacked down onto it
-def drop(block, net, point, columns):
-    x, y = point
-    block.rect("Metal4", min(x, columns[net]) - 0.2, y - 0.2, max(x, columns[net]) + 0.2, y + 0.2)
-    block.via(columns[net], y, 2, 4)
-    block.reach(net, y)
+# Metal4 run from a pad down onto a Metal3 line
+def down(block, x, y_from, y_to):
+    block.vline(x, y_from, y_to, "Metal4")
+    block.via(x, y_to, 3, 4)
+
+
+# Trunks of the channel, main to the left and replica mirrored to the right
+def channel(main, replica):
+    columns = {net: -TRUNK * (index + 0.5) for index, net in enumerate(main)}
+    columns.update({net: TRUNK * (index + 0.5) for index, net in enumerate(replica)})
+    return columns
 
 
 # ----------------------------------------------------------------------------
@@ -324,10 +365,9 @@ def drop(block, net, point, columns):
 
 def tia_pair():
     block = Block("rx_tia_pair")
-    channel = ["m2", "m1", "inm", "outm", "outr", "inr", "r1", "r2"]
-    columns = {net: TRACK * (index - 3.5) for index, net in enumerate(channel)}
+    columns = channel(["inm", "m1", "m2", "outm"], ["inr", "r1", "r2", "outr"])
     columns.update(vss=-17.0, vddt=16.5)
-    nmos_right, pmos_left = -5.25, 3.7
+    nmos_right, pmos_left = -5.4, 5.4
 
     # inverters and diode loads
     common = dict(nrail="vss", prail="vddt", SnA="vss", SnB="vss", SpA="vddt", SpB="vddt")
@@ -338,56 +378,73 @@ def tia_pair():
         ("xm3n", "xm3p", dict(common, GA="m2", GB="r2", DA="outm", DB="outr")),
         ("xm3dn", "xm3dp", dict(common, GA="outm", GB="outr", DA="outm", DB="outr")),
     ]
-    edges = bands(block, rows, 0.0, nmos_right, pmos_left, columns, lambda fingers: ["AB", "BA"] * (fingers // 2))
-    first_top = edges["pmos"][0][3]
-    first_bar = edges["pmos"][0][2] - 0.96
+    edges, tracks = bands(block, rows, nmos_right, pmos_left, columns, lambda fingers: ["AB"] * fingers)
 
-    # RF and RF2 stripes in the channel, main and replica mirrored
-    for sign, rf2, rf, port, input_net, first, second in ((-1, "xrf2m", "xrfm", "fbm", "inm", "m1", "m2"),
-                                                          (+1, "xrf2m", "xrfm", "fbr", "inr", "r1", "r2")):
-        width, length = SIZES[rf]
-        x = sign * 0.45
-        block.place("rppd", x - width / 2, first_bar + 0.28, w=width, l=length, b="0")
-        head(block, input_net, x, first_bar, columns)
-        block.label("Metal1", port, x, first_bar + length + 0.56)
-        width, length = SIZES[rf2]
-        x = sign * 1.35
-        block.place("rppd", x - width / 2, first_top + 1.28, w=width, l=length, b="0")
-        head(block, first, x, first_top + 1.0, columns)
-        head(block, second, x, first_top + length + 1.56, columns)
+    # RF and RF2 stand in the channel under their trunks, main left and
+    # replica right. The far end of each RF rises in its output's column and
+    # stops just short of the output trunk, where the level above closes the
+    # loop. The replica stripes sit lower than the main ones by the offset
+    # between the two output trunks, so that input, return and RF2 wiring come
+    # out equal.
+    low = {net: min(block.taps[net]) for net in block.taps}
+    high = {net: max(block.taps[net]) for net in block.taps}
+    offset = low["outm"] - low["outr"]
+    width, length = SIZES["xrfm"]
+    start = {"inm": high["inm"], "inr": high["inm"] - offset}
+    assert low["inr"] <= start["inr"] <= high["inr"]
+    for sign, net, port, output in ((-1, "inm", "fbm", "outm"), (+1, "inr", "fbr", "outr")):
+        x = sign * TRUNK / 2
+        block.place("rppd", x - width / 2, start[net] + 0.28, w=width, l=length, b="0")
+        head(block, net, x, start[net], columns)
+        columns[port] = columns[output]
+        head(block, port, x, start[net] + length + 0.56, columns)
+        block.reach(port, low[output] - 0.6)
+        block.label("Metal2", port, columns[port], low[output] - 0.6)
 
-    # Implant and extraction blocks of the group are drawn whole, because the
-    # stripes' own ones leave notches under 0.31 um where their ends differ.
-    for layer in ("pSD", "EXTBlock"):
-        block.rect(layer, -1.35 - 0.45, first_bar - 0.33, 1.35 + 0.45, first_top + 1.28 + SIZES["xrf2m"][1] + 0.61)
+    # RF2 within the spans of both its trunks
+    width, length = SIZES["xrf2m"]
+    lowest = max(low["m1"], low["m2"] - length - 0.56, low["r1"] + offset, low["r2"] - length - 0.56 + offset)
+    highest = min(high["m1"], high["m2"] - length - 0.56, high["r1"] + offset, high["r2"] - length - 0.56 + offset)
+    assert lowest <= highest
+    bottoms = []
+    for sign, inner, outer, shift in ((-1, "m1", "m2", 0.0), (+1, "r1", "r2", offset)):
+        x, y = sign * TRUNK * 1.5, (lowest + highest) / 2 - shift
+        block.place("rppd", x - width / 2, y + 0.28, w=width, l=length, b="0")
+        head(block, inner, x, y, columns)
+        head(block, outer, x, y + length + 0.56, columns)
+        bottoms.append(y)
+    cover(block, -TRUNK * 2, min(bottoms + [start["inr"]]) - 0.33, TRUNK * 2,
+          max(bottoms[0] + length, start["inm"] + SIZES["xrfm"][1]) + 0.89)
 
-    # photodiode and bond dummy
-    top, bottom = mim(block, "xcdum", columns["inr"], first_bar - 0.8, -1)
-    drop(block, "inr", top, columns)
-    drop(block, "vss", bottom, columns)
+    # photodiode and bond dummy over the replica input, dropped on its strap
+    replica_strap = tracks[0][0] - transistor("xm1p") / 2 - PMOS_STRAP[0]
+    tab = mim(block, "xcdum", columns["inr"], replica_strap, +1, -1)
+    block.hline(tab[1], tab[0], columns["vss"], "Metal4")
+    block.land("vss", columns["vss"], tab[1], "Metal4")
 
     # wells
-    tie_x = nmos_right - row_width(["AB", "BA"] * 2) - 1.0
+    tie_x = nmos_right - row_width(["AB"] * 4) - 1.0
     iso_left, iso_right, iso_bottom, iso_top = isolated_well(block, edges["nmos"], tie_x)
     biased_well(block, edges["pmos"])
 
     # supply filter, vdd on the ring above it
     width, length = SIZES["xrfil"]
-    filter_x, filter_y = columns["vddt"] + 0.3 - width, iso_bottom - 2.2
+    filter_x, filter_y = iso_right - 1.5, iso_bottom - 2.2
     block.place("rppd", filter_x, filter_y, w=width, l=length, b="0")
-    block.rect("Metal1", filter_x + 0.02, filter_y + 0.71, iso_right - 0.5, iso_bottom + 0.6)
+    block.rect("Metal1", iso_right - 1.1, filter_y + 0.71, iso_right - 0.5, iso_bottom + 0.6)
+    block.rect("Metal1", filter_x + width - 0.1, filter_y - 0.43, columns["vddt"] + 0.2, filter_y - 0.13)
     block.via(columns["vddt"], filter_y - 0.28, 1, 2)
     block.reach("vddt", filter_y - 0.28)
 
     # decoupling rows: gates strapped on top, every strip down to a tied rail
     total, length, fingers = SIZES["xcdec"]
     per_row = fingers // DECOUPLING_ROWS
+    pitch = length + 0.38
+    span = per_row * pitch + 0.3
     row_x = columns["vss"] + 1.5
     for row in range(DECOUPLING_ROWS):
         y = filter_y - 2.0 - 11.64 * (row + 1)
         block.place("nmos", row_x, y, w=total / DECOUPLING_ROWS, l=length, ng=str(per_row))
-        pitch = length + 0.38
-        span = per_row * pitch + 0.3
         block.rect("GatPoly", row_x + 0.34, y + 10.18, row_x + span - 0.34, y + 10.54)
         for finger in range(per_row):
             block.square("Cont", row_x + 0.34 + length / 2 + pitch * finger, y + 10.36, 0.16)
@@ -411,35 +468,22 @@ def tia_pair():
 # CTLE pair
 # ----------------------------------------------------------------------------
 
-# Resistor stripes standing side by side from a common rail at y = 0, each
-# joined at its far end to the trunk above it
-def degeneration(block, stripes, rail, first_x, step, columns):
-    xs = [first_x + step * index for index in range(len(stripes))]
-    for x, (name, net) in zip(xs, stripes):
-        width, length = SIZES[name]
-        block.place("rppd", x - width / 2, 0.28, w=width, l=length, b="0")
-        head(block, net, x, length + 0.56, columns)
-    block.rect("Metal1", min(xs + [columns[rail]]) - 0.4, -0.15, max(xs + [columns[rail]]) + 0.4, 0.15)
-    block.via(columns[rail], 0.0, 1, 2)
-    block.reach(rail, 0.0)
-    lengths = [SIZES[name][1] for name, net in stripes]
-    for layer in ("pSD", "EXTBlock"):
-        block.rect(layer, min(xs) - 0.7, -0.33, max(xs) + 0.7, max(lengths) + 0.89)
-
-
 def ctle_pair():
     block = Block("rx_ctle_pair")
-    columns = {"inm": -0.825, "outm": -0.275, "outr": 0.275, "inr": 0.825}
-    nmos_right, pmos_left = -2.7, 2.7
-    ring_left = nmos_right - row_width(["A", "B", "B", "A"]) - 2.85
-    nwell_right = pmos_left + row_width(["A", "B", "B", "A"] * 2) + 3.7
-    nmos_stripes = [("xrmn", "msn"), ("xrmln", "mln"), ("xrmln", "rln"), ("xrmn", "rsn")]
-    pmos_stripes = [("xrmn", "msp"), ("xrmln", "mlp"), ("xrmln", "rlp"), ("xrmn", "rsp")]
-    for index, (name, net) in enumerate(nmos_stripes):
-        columns[net] = ring_left - 1.4 * (index + 1)
-    for index, (name, net) in enumerate(pmos_stripes):
-        columns[net] = nwell_right + 1.4 * (index + 1)
-    columns.update(vss=ring_left - 7.5, vdd=nwell_right + 7.5)
+    columns = channel(["inm", "outm"], ["inr", "outr"])
+    nmos_right, pmos_left = -2.6, 2.6
+    islands = lambda fingers: ["A", "B"] * fingers
+
+    # Degeneration stripes stand beside the wells, main and replica side by
+    # side. The main stripe is the nearer one on the NMOS side and the farther
+    # one on the PMOS side, so that the source tracks come out equal.
+    ring_left = nmos_right - row_width(islands(2)) - 2.85
+    nwell_right = pmos_left + row_width(islands(4)) + 3.7
+    near, far = ring_left - 1.2, ring_left - 2.6
+    columns.update(msn=near, mln=near, rsn=far, rln=far)
+    near, far = nwell_right + 1.2, nwell_right + 2.6
+    columns.update(rsp=near, rlp=near, msp=far, mlp=far)
+    columns.update(vss=ring_left - 12.6, vdd=nwell_right + 12.6)
 
     # degenerated inverters and diode loads
     common = dict(nrail="vss", prail="vdd")
@@ -449,35 +493,47 @@ def ctle_pair():
         ("xmln", "xmlp", dict(common, GA="outm", GB="outr", DA="outm", DB="outr",
                               SnA="mln", SnB="rln", SpA="mlp", SpB="rlp")),
     ]
-    edges = bands(block, rows, 0.0, nmos_right, pmos_left, columns, lambda fingers: ["A", "B", "B", "A"] * (fingers // 2))
+    edges, tracks = bands(block, rows, nmos_right, pmos_left, columns, islands)
 
-    # wells, with the ring tied to vdd on Metal4 below the rows
-    tie_x = nmos_right - row_width(["A", "B", "B", "A"]) - 1.0
+    # degeneration resistors, each head dropped onto its track
+    for (centre, band), (nmos, pmos, nets), name in zip(tracks, rows, ("xrmn", "xrmln")):
+        for model, rail in (("nmos", "vss"), ("pmos", "vdd")):
+            y = band[model]
+            main, replica = nets["S" + model[0] + "A"], nets["S" + model[0] + "B"]
+            stripe(block, name, columns[main], centre, (y[main, +1], y[rail, -1]))
+            stripe(block, name, columns[replica], centre, (y[rail, +1], y[replica, -1]))
+            length = SIZES[name][1]
+            cover(block, min(columns[main], columns[replica]) - 0.7, centre - length / 2 - 0.61,
+                  max(columns[main], columns[replica]) + 0.7, centre + length / 2 + 0.61)
+
+    # degeneration capacitors of the first band beyond the stripes, main
+    # above the band's centre line and replica below
+    centre, band = tracks[0]
+    size = SIZES["xcmn"][0]
+    for model, rail, side in (("nmos", "vss", -1), ("pmos", "vdd", +1)):
+        y = band[model]
+        x = columns["rsn" if side < 0 else "msp"] + side * (size / 2 + 1.8)
+        if model == "nmos":
+            for net, sign in (("msn", +1), ("rsn", -1)):
+                block.hline(y[net, sign], columns[net], x)
+                block.via(x, y[net, sign], 3, 4)
+                tab = mim(block, "xcmn", x, y[net, sign], sign, side)
+                down(block, tab[0], tab[1], y[rail, sign])
+        else:
+            for net, sign in (("msp", +1), ("rsp", -1)):
+                block.via(x, y[rail, sign], 3, 4)
+                tab = mim(block, "xcmn", x, y[rail, sign], sign, side)
+                block.hline(y[net, sign], columns[net], tab[0])
+                down(block, tab[0], tab[1], y[net, sign])
+
+    # wells, with the ring tied to vdd on Metal4 above the rows
+    tie_x = nmos_right - row_width(islands(2)) - 1.0
     iso_left, iso_right, iso_bottom, iso_top = isolated_well(block, edges["nmos"], tie_x)
     biased_well(block, edges["pmos"])
-    ring_y = iso_bottom + 0.51
-    block.via(iso_right - 2.0, ring_y, 1, 4)
-    drop(block, "vdd", (iso_right - 2.0, ring_y), columns)
-
-    # degeneration resistors, main and replica side by side
-    degeneration(block, nmos_stripes, "vss", columns["msn"], -1.4, columns)
-    degeneration(block, pmos_stripes, "vdd", columns["msp"], 1.4, columns)
-
-    # degeneration capacitors below the resistors
-    size = SIZES["xcmn"][0]
-    land = -2.5 - size - 1.31
-    top, bottom = mim(block, "xcmn", columns["rsn"], land, -1)
-    drop(block, "rsn", top, columns)
-    drop(block, "vss", bottom, columns)
-    top, bottom = mim(block, "xcmn", columns["rsn"] + size + 1.6, land, +1)
-    drop(block, "msn", top, columns)
-    drop(block, "vss", bottom, columns)
-    top, bottom = mim(block, "xcmn", columns["rsp"], land, +1)
-    drop(block, "vdd", top, columns)
-    drop(block, "rsp", bottom, columns)
-    top, bottom = mim(block, "xcmn", columns["rsp"] - size - 1.6, land, -1)
-    drop(block, "vdd", top, columns)
-    drop(block, "msp", bottom, columns)
+    ring_y = iso_top - 0.51
+    block.via(iso_right - 1.5, ring_y, 1, 4)
+    block.hline(ring_y, iso_right - 1.5, columns["vdd"], "Metal4")
+    block.land("vdd", columns["vdd"], ring_y, "Metal4")
 
     # substrate tie under the vss trunk
     low, high = min(block.taps["vss"]), max(block.taps["vss"])

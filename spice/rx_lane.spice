@@ -30,23 +30,23 @@ xs3    vp   vn   clk3 d3   db3  vdd  vss  rx_slicer
 * ----------------------------------------------------------------------------
 * The isolated p-well and its ring are devices that Magic does not extract,
 * so they stand here for schematic and extracted runs alike. The nwell's
-* junction to the substrate is the kit's deep-nwell diode, an estimate.
+* junction to the substrate is the kit's deep-nwell diode. All four are sized
+* as drawn by layout/rx_pairs.py: isolbox w and l are those of its PCell, ring
+* included, and the nwell is the drawn rectangle.
 
-xisot  vpw  vdd  vss  isolbox  w=20u l=20u          ; TIA pair p-well, estimated
-xisoc  vpw  vdd  vss  isolbox  w=15u l=10u          ; CTLE pair p-well, estimated
-xnwt   vnw  vss  ddnwpsub  w=25u l=30u              ; TIA pair nwell, estimated
-xnwc   vnw  vss  ddnwpsub  w=20u l=15u              ; CTLE pair nwell, estimated
+xisot  vpw  vdd  vss  isolbox  w=55.3u l=12.85u     ; TIA pair p-well
+xisoc  vpw  vdd  vss  isolbox  w=19.4u l=10.81u     ; CTLE pair p-well
+xnwt   vnw  vss  ddnwpsub  w=56.3u l=11.25u         ; TIA pair nwell
+xnwc   vnw  vss  ddnwpsub  w=20.1u l=13.29u         ; CTLE pair nwell
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
 xwpd   pd   vss  cparasitic c=1.5f                  ; 10 um, bond pad to TIA input and sink
-xwinr  inr  vss  cparasitic c=1.5f                  ; 10 um, dummy and sink copy, as main
+xwinr  inr  vss  cparasitic c=1.5f                  ; 10 um, sink copy to replica input, as main
 xwoutm outm vss  cparasitic c=1.5f                  ; 10 um, TIA to CTLE
 xwoutr outr vss  cparasitic c=1.5f                  ; 10 um
-xwfbm  fbm  vss  cparasitic c=0.75f                 ; 5 um, RF return
-xwfbr  outr vss  cparasitic c=0.75f                 ; 5 um, replica RF return, as main
 xwvp   vp   vss  cparasitic c=9f                    ; 60 um trunk to four slicers and the sense filter
 xwvn   vn   vss  cparasitic c=9f                    ; 60 um
 xwsink sink vss  cparasitic c=1.5f                  ; 10 um, sink drain to TIA input
