@@ -127,7 +127,7 @@ class Block:
     def vline(self, x, y1, y2, layer="Metal2", width=WIRE):
         self.rect(layer, x - width / 2, min(y1, y2) - WIRE / 2, x + width / 2, max(y1, y2) + WIRE / 2)
 
-    # a line on Metal3 or Metal4 dropped onto the Metal2 trunk of its net
+    # line dropped onto its trunk
     def land(self, net, x, y, layer="Metal3"):
         self.via(x, y, 2, METALS.index(layer) + 1)
         self.reach(net, y)
@@ -151,13 +151,10 @@ class Block:
 # Matched row of main (A) and replica (B) fingers
 # ----------------------------------------------------------------------------
 
-# Islands of diffusion are strings of finger letters, and a dummy finger (d)
-# closes the row at each end. A and B alternate, so the row maps onto itself
-# with A and B exchanged when it is mirrored left to right. Everything of A is
-# drawn above the diffusion and everything of B below it, as mirror images:
-# gate strap, drain track, source track where the sources are not the rail,
-# and a rail track on both sides. Main and replica nets therefore meet the
-# same wiring, which the supply rejection needs.
+# Islands are strings of finger letters, with a dummy finger (d) closing each
+# end of the row. A and B alternate, and all wiring of A is drawn above the
+# diffusion and that of B below it as its mirror image, because the supply
+# rejection needs main and replica to see the same parasitics.
 def matched_row(block, model, width, islands, left, centre, nets, columns, side, strap):
     offset, layer = strap
     top, bottom = centre + width / 2, centre - width / 2
@@ -182,7 +179,7 @@ def matched_row(block, model, width, islands, left, centre, nets, columns, side,
     right = x - 0.21
     exit_x = right + 0.5 if side > 0 else left - 0.5
 
-    # strips up or down to their tracks
+    # strips to their tracks
     for strip_x, net in strips:
         for sign, (letter, edge) in edges.items():
             if (net, sign) in track_y:
@@ -192,7 +189,7 @@ def matched_row(block, model, width, islands, left, centre, nets, columns, side,
                 block.rect("Metal2", strip_x - 0.1, y - sign * 0.145, strip_x + 0.1, track_y[net, sign] + sign * 0.15)
                 block.square("Via2", strip_x, track_y[net, sign], 0.19)
 
-    # drain tracks to the channel, the others outwards
+    # tracks to their trunks
     for (net, sign), y in track_y.items():
         xs = [strip_x for strip_x, strip_net in strips if strip_net == net]
         if net in (nets["DA"], nets["DB"]):
@@ -205,7 +202,7 @@ def matched_row(block, model, width, islands, left, centre, nets, columns, side,
             block.hline(y, min(xs + [columns[net]]), max(xs + [columns[net]]))
             block.land(net, columns[net], y)
 
-    # gate straps, stacked up beside the row
+    # gate straps
     for sign, (letter, edge) in edges.items():
         y = edge + sign * offset
         xs = [gate_x for gate_x, gate_letter in gates if gate_letter == letter]
@@ -222,8 +219,7 @@ def matched_row(block, model, width, islands, left, centre, nets, columns, side,
 
 
 # A single A finger turns its drain to the left and a single B finger to the
-# right, so that the alternating row stays a mirror image of itself. In a
-# two-finger island the middle strip is the shared source.
+# right, so that the row stays its own mirror image with A and B exchanged.
 def strip_nets(island, nets):
     if island == "d":
         return [nets["rail"]] * 2
@@ -235,7 +231,7 @@ def strip_nets(island, nets):
     return [nets["DA"], nets["SA"], nets["DB"]]
 
 
-# A dummy's strips and gate are joined over both ends of its finger.
+# dummy tied at both ends
 def tie_dummy(block, x, top, bottom):
     for edge, sign in ((top, +1), (bottom, -1)):
         block.rect("GatPoly", x + 0.255, edge + sign * 0.18, x + 0.555, edge + sign * 0.54)
@@ -254,8 +250,7 @@ def transistor(name):
     return width / fingers
 
 
-# Rows are drawn in bands, NMOS left of the channel and PMOS right of it, each
-# pair of rows centred on one line.
+# bands of NMOS and PMOS rows
 def bands(block, rows, nmos_right, pmos_left, columns, islands_of):
     edges = {"nmos": [], "pmos": []}
     tracks = []
@@ -277,7 +272,7 @@ def bands(block, rows, nmos_right, pmos_left, columns, islands_of):
     return edges, tracks
 
 
-# isolated p-well round the NMOS rows, its ring tied to vdd, with a vpw tie
+# isolated p-well and vpw tie
 def isolated_well(block, edges, tie_x):
     left = tie_x - 0.8
     right = max(edge[1] for edge in edges) + 1.0
@@ -290,7 +285,7 @@ def isolated_well(block, edges, tie_x):
     return left - 1.05, right + 1.05, bottom - 1.05, top + 1.05
 
 
-# nwell round the PMOS rows with a vnw tie down its far side
+# biased nwell and vnw tie
 def biased_well(block, edges):
     left = min(edge[0] for edge in edges) - 0.6
     tie_x = max(edge[1] for edge in edges) + 1.2
@@ -302,7 +297,7 @@ def biased_well(block, edges):
     return left, tie_x + 1.5, bottom, top
 
 
-# resistor head joined to a trunk on Metal1
+# resistor head to its trunk
 def head(block, net, x_head, y, columns):
     x_trunk = columns[net]
     block.rect("Metal1", min(x_head, x_trunk) - 0.2, y - 0.15, max(x_head, x_trunk) + 0.2, y + 0.15)
@@ -310,7 +305,7 @@ def head(block, net, x_head, y, columns):
     block.reach(net, y)
 
 
-# Resistor stripe with its heads dropped by Metal2 onto Metal3 lines
+# stripe between two tracks
 def stripe(block, name, x, centre, ends):
     width, length = SIZES[name]
     block.place("rppd", x - width / 2, centre - length / 2, w=width, l=length, b="0")
@@ -328,9 +323,8 @@ def cover(block, x1, y1, x2, y2):
         block.rect(layer, x1, y1, x2, y2)
 
 
-# MIM whose top plate drops from a TopMetal1 tab beside it onto a Metal4 pad
-# at (x, y), the plate lying above the pad for rise +1 and below for -1. The
-# bottom plate leaves from a Metal5 tab on the given side, also to Metal4.
+# MIM with both plates brought to Metal4 pads. The capacitor lies above its
+# landing at (x, y) for rise +1 and below it for -1.
 def mim(block, name, x, y, rise, side):
     size = SIZES[name][0]
     near = y + rise * 1.31
@@ -346,13 +340,13 @@ def mim(block, name, x, y, rise, side):
     return tab, low + size / 2
 
 
-# Metal4 run from a pad down onto a Metal3 line
+# Metal4 drop onto a track
 def down(block, x, y_from, y_to):
     block.vline(x, y_from, y_to, "Metal4")
     block.via(x, y_to, 3, 4)
 
 
-# Trunks of the channel, main to the left and replica mirrored to the right
+# channel trunks, replica mirrored
 def channel(main, replica):
     columns = {net: -TRUNK * (index + 0.5) for index, net in enumerate(main)}
     columns.update({net: TRUNK * (index + 0.5) for index, net in enumerate(replica)})
@@ -380,12 +374,11 @@ def tia_pair():
     ]
     edges, tracks = bands(block, rows, nmos_right, pmos_left, columns, lambda fingers: ["AB"] * fingers)
 
-    # RF and RF2 stand in the channel under their trunks, main left and
-    # replica right. The far end of each RF rises in its output's column and
-    # stops just short of the output trunk, where the level above closes the
-    # loop. The replica stripes sit lower than the main ones by the offset
-    # between the two output trunks, so that input, return and RF2 wiring come
-    # out equal.
+    # RF and RF2 in the channel under their trunks. The far end of each RF
+    # rises in its output's column and stops just short of the output trunk,
+    # where the level above closes the loop. The replica stripes sit lower by
+    # the offset between the two output trunks, so that inputs, returns and
+    # RF2 get equal wiring.
     low = {net: min(block.taps[net]) for net in block.taps}
     high = {net: max(block.taps[net]) for net in block.taps}
     offset = low["outm"] - low["outr"]
@@ -416,7 +409,7 @@ def tia_pair():
     cover(block, -TRUNK * 2, min(bottoms + [start["inr"]]) - 0.33, TRUNK * 2,
           max(bottoms[0] + length, start["inm"] + SIZES["xrfm"][1]) + 0.89)
 
-    # photodiode and bond dummy over the replica input, dropped on its strap
+    # photodiode and bond dummy
     replica_strap = tracks[0][0] - transistor("xm1p") / 2 - PMOS_STRAP[0]
     tab = mim(block, "xcdum", columns["inr"], replica_strap, +1, -1)
     block.hline(tab[1], tab[0], columns["vss"], "Metal4")
@@ -427,7 +420,7 @@ def tia_pair():
     iso_left, iso_right, iso_bottom, iso_top = isolated_well(block, edges["nmos"], tie_x)
     biased_well(block, edges["pmos"])
 
-    # supply filter, vdd on the ring above it
+    # supply filter
     width, length = SIZES["xrfil"]
     filter_x, filter_y = iso_right - 1.5, iso_bottom - 2.2
     block.place("rppd", filter_x, filter_y, w=width, l=length, b="0")
@@ -436,7 +429,7 @@ def tia_pair():
     block.via(columns["vddt"], filter_y - 0.28, 1, 2)
     block.reach("vddt", filter_y - 0.28)
 
-    # decoupling rows: gates strapped on top, every strip down to a tied rail
+    # decoupling rows
     total, length, fingers = SIZES["xcdec"]
     per_row = fingers // DECOUPLING_ROWS
     pitch = length + 0.38
@@ -474,9 +467,8 @@ def ctle_pair():
     nmos_right, pmos_left = -2.6, 2.6
     islands = lambda fingers: ["A", "B"] * fingers
 
-    # Degeneration stripes stand beside the wells, main and replica side by
-    # side. The main stripe is the nearer one on the NMOS side and the farther
-    # one on the PMOS side, so that the source tracks come out equal.
+    # The main degeneration stripe is the nearer one on the NMOS side and the
+    # farther one on the PMOS side, so that the source tracks come out equal.
     ring_left = nmos_right - row_width(islands(2)) - 2.85
     nwell_right = pmos_left + row_width(islands(4)) + 3.7
     near, far = ring_left - 1.2, ring_left - 2.6
@@ -495,7 +487,7 @@ def ctle_pair():
     ]
     edges, tracks = bands(block, rows, nmos_right, pmos_left, columns, islands)
 
-    # degeneration resistors, each head dropped onto its track
+    # degeneration resistors
     for (centre, band), (nmos, pmos, nets), name in zip(tracks, rows, ("xrmn", "xrmln")):
         for model, rail in (("nmos", "vss"), ("pmos", "vdd")):
             y = band[model]
@@ -506,8 +498,7 @@ def ctle_pair():
             cover(block, min(columns[main], columns[replica]) - 0.7, centre - length / 2 - 0.61,
                   max(columns[main], columns[replica]) + 0.7, centre + length / 2 + 0.61)
 
-    # degeneration capacitors of the first band beyond the stripes, main
-    # above the band's centre line and replica below
+    # degeneration capacitors
     centre, band = tracks[0]
     size = SIZES["xcmn"][0]
     for model, rail, side in (("nmos", "vss", -1), ("pmos", "vdd", +1)):
@@ -526,7 +517,7 @@ def ctle_pair():
                 block.hline(y[net, sign], columns[net], tab[0])
                 down(block, tab[0], tab[1], y[net, sign])
 
-    # wells, with the ring tied to vdd on Metal4 above the rows
+    # wells and ring tie
     tie_x = nmos_right - row_width(islands(2)) - 1.0
     iso_left, iso_right, iso_bottom, iso_top = isolated_well(block, edges["nmos"], tie_x)
     biased_well(block, edges["pmos"])
@@ -535,7 +526,7 @@ def ctle_pair():
     block.hline(ring_y, iso_right - 1.5, columns["vdd"], "Metal4")
     block.land("vdd", columns["vdd"], ring_y, "Metal4")
 
-    # substrate tie under the vss trunk
+    # substrate tie
     low, high = min(block.taps["vss"]), max(block.taps["vss"])
     block.place("ptap1", columns["vss"] - 0.25, low, w=0.5, l=high - low)
     for y in (low + 0.3, high - 0.3):
