@@ -12,6 +12,7 @@ against r2 19.8 fF), and the two TIAs passed supply ripple differently.
 Each row now alternates main and replica fingers (ABAB) and draws all
 replica wiring below the diffusion as the mirror image of the main wiring
 above it. The NMOS and PMOS rows of a band share a centre line, and their
-lines into the channel use Metal3 and Metal4 so that they never cross. Main
-and replica node capacitances then agree within 2.3 %, and the gain at tt
-is -37.5 dB, -24.9 dB in the worst mismatch sample.
+lines into the channel use Metal3 and Metal4 so that they never cross. The
+wiring of main and replica inner nodes then agrees within 2.5 % in the TIA
+and 3.7 % in the CTLE, and the gain at tt is -37.5 dB, -24.9 dB in the
+worst mismatch sample.
