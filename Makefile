@@ -67,8 +67,11 @@ layouts:
 	$(KLAYOUT) layout/rx_pairs.py
 
 snapshots: layouts
-	$(foreach cell,rx_tia_pair rx_ctle_pair,$(KLAYOUT) layout/snapshot.py -rd gds=build/gds/$(cell).gds \
-	  -rd png=doc/layout_$(cell).png -rd width=700 -rd height=700 &&) true
+	@set -e; for cell in rx_tia_pair rx_ctle_pair; do \
+	  echo "snapshot of $$cell"; \
+	  $(KLAYOUT) layout/snapshot.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png \
+	    -rd width=700 -rd height=700; \
+	done
 
 pwell: layouts
 	signoff run signoff/pwell_test.toml
