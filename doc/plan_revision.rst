@@ -166,3 +166,83 @@ Slicer common mode, V       0.656    0.618    0.605     0.695
 The transimpedance and peaking rows now hold at every corner with stand-in
 slicer loads, at the cost of 0.5 GHz of bandwidth at tt. The bandwidth row
 is still missed at every corner.
+
+8 Revision 3: well bias and equalization
+----------------------------------------
+
+Revision 3 is the third recorded attempt on the bandwidth row. It adds the
+adaptive well bias of rx_well_bias (both wells of the TIA and CTLE pairs,
+forward biased by about 0.15 V at tt, 0.355 V at the slow corners and 0 V at
+ff_cold), and it tried to make the CTLE equalize for real.
+
+8.1 Sweeps behind the attempt
+.............................
+
+The sweeps below were run in ngspice on the front end alone (TIA pair, CTLE
+pair, the four real slicers held in precharge, an ideal 20 uA sink in place
+of the DC loop, 25.5 fF source, estimated wire loads), with both wells held
+by ideal sources at the bias named in each line. They are schematic runs
+made outside the repository, so they are given as design figures and not as
+sign-off figures. The TIA is revision 2 unless a line says otherwise.
+
+The first table holds the revision-2 front end with the wells forward
+biased at 0.40 V at tt and the slow corners and 0 V at ff_cold.
+
+==============================  =======  =======  ========  ========
+Figure                          tt       ss_hot   ss_cold   ff_cold
+==============================  =======  =======  ========  ========
+Bandwidth, GHz                  3.53     2.69     2.43      3.77
+Peaking, dB                     1.27     1.37     1.46      0.78
+Bandwidth of the TIA alone, GHz 3.42     2.71     2.49      3.63
+Peaking of the TIA alone, dB    0.57     1.00     1.35      0.33
+Transimpedance, dBOhm           70.3     70.7     70.5      69.2
+==============================  =======  =======  ========  ========
+
+The CTLE variants tried are listed in the next table, with the figures at
+ss_cold (wells at 0.40 V). Boost is the CTLE's own peak over its gain at
+100 MHz.
+
+=============================================  =======  =======  ======  =========
+CTLE variant                                   BW, GHz  Peak, dB  Zt, dB  Boost, dB
+=============================================  =======  =======  ======  =========
+Revision 2 (degenerated diode-inverter load)   2.43     1.46     70.5    0.2
+Diode-inverter load, not degenerated           2.59     1.99     68.5    2.1
+Resistive divider load, 6 um driver, 0.7 kOhm  2.58     2.07     65.5    2.6
+RF 8 kOhm, 6.3 um driver, 0.4 kOhm load        2.26     1.55     67.7    3.7
+RF 7.5 kOhm, 6 um driver, 2 kOhm, diode load   2.26     2.16     72.5    2.5
+=============================================  =======  =======  ======  =========
+
+A Nelder-Mead search over 12 to 14 sizes of both pairs (RF, RF2, every
+inverter width, the CTLE driver, degeneration, load and its kind), bounded
+by at most 1.25 dB of peaking at all four corners, 69 to 73 dBOhm and the
+slicer common-mode window, found no point above 2.37 GHz at ss_cold. With a
+resistive CTLE load its best point reached 1.98 GHz at ss_cold.
+
+8.2 Why equalization does not pay here
+......................................
+
+A degenerated CTLE gives its boost 1 + gm·Rs only between its zero and the
+degeneration pole, and only while its load pole lies above both. Its
+gain-bandwidth at ss_cold is 2·gm/(2π·C_L), about 4.6 GHz for a 6 um driver
+into four slicers, 9 fF of wire and its own drains, because a self-biased
+inverter there runs near weak inversion (0.11 mS/um at 44 uA). A 6 dB boost
+with the load pole at twice the degeneration pole leaves the CTLE near -8 dB
+at 100 MHz, so the TIA must give 77 dBOhm, where it reaches only 1.8 GHz.
+The equalized front end then ends near 2.3 GHz, no better than the flat one.
+For the TIA itself, a damped second-order loop (Q near 0.6) has a bandwidth
+of about Q/τ, where τ is the amplifier's dominant time constant. Three
+inverters in the loop put that pole near 4 GHz at ss_cold whatever their
+current, because each inner node is loaded mainly by its own and the next
+stage's capacitance.
+
+8.3 Result
+..........
+
+Revision 3 keeps the revision-2 CTLE and TIA sizes, with RF2 lowered to
+3.6 kOhm so that peaking at ss_cold stays near 1.1 dB, and it puts both TIAs
+on a 10 Ohm / 25 pF filtered supply, which took supply rejection under
+mismatch from -16.7 to about -25 dB at ff_cold. The filter costs about
+0.15 GHz at tt. The sign-off figures of this revision are those of the
+README and the datasheet. The bandwidth row stays missed at tt and the slow
+corners after three recorded attempts; bit errors at every corner remain
+binding, so the eye must stay open at the slower bandwidth.
