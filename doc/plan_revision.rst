@@ -212,11 +212,13 @@ RF 8 kOhm, 6.3 um driver, 0.4 kOhm load        2.26     1.55     67.7    3.7
 RF 7.5 kOhm, 6 um driver, 2 kOhm, diode load   2.26     2.16     72.5    2.5
 =============================================  =======  =======  ======  =========
 
-A Nelder-Mead search over 12 to 14 sizes of both pairs (RF, RF2, every
+Nelder-Mead searches over 12 to 14 sizes of both pairs (RF, RF2, every
 inverter width, the CTLE driver, degeneration, load and its kind), bounded
-by at most 1.25 dB of peaking at all four corners, 69 to 73 dBOhm and the
-slicer common-mode window, found no point above 2.37 GHz at ss_cold. With a
-resistive CTLE load its best point reached 1.98 GHz at ss_cold.
+by at most 1.2 to 1.25 dB of peaking at the corners run, 69 to 73 dBOhm and
+the slicer common-mode window, found no point above 2.37 GHz at ss_cold.
+Each search ran 30 to 80 evaluations and was stopped before it converged,
+so they show the trend and not an optimum. With a resistive CTLE load the
+best point reached 1.98 GHz at ss_cold.
 
 8.2 Why equalization does not pay here
 ......................................
