@@ -21,8 +21,8 @@ vclk     clks    0     pulse(0 {vdd} 0.2n 25p 25p 225p 500p)
 rclk     clks    clk   50
 
 * CTLE stand-in, 2 kOhm each side
-vinp     srcp    0     dc {vcm}
-vinn     srcn    0     dc {vcm}
+vinp     srcp    0     dc {vcm} ac 0.5
+vinn     srcn    0     dc {vcm} ac -0.5
 xsrcp    srcp    vp    0     rppd w=0.5u l=3.66u
 xsrcn    srcn    vn    0     rppd w=0.5u l=3.66u
 
@@ -30,7 +30,10 @@ xsrcn    srcn    vn    0     rppd w=0.5u l=3.66u
 * Slicer under test
 * ----------------------------------------------------------------------------
 
-xdut     vp vn clk q qb vdd 0 rx_slicer
+* zero-volt sources read the input current
+vmp      vp      inp   dc 0
+vmn      vn      inn   dc 0
+xdut     inp inn clk q qb vdd 0 rx_slicer
 cq       q       0     5f
 cqb      qb      0     5f
 
@@ -40,6 +43,21 @@ cqb      qb      0     5f
 
 .control
 set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Input capacitance
+* ----------------------------------------------------------------------------
+* The slicer is held in precharge (clk low) and driven differentially, and
+* the capacitance of one input is read at 1 GHz.
+
+ac lin 1 1g 1g
+let cin_ff = 1e15*imag(i(vmp)/v(inp))/(2*pi*1e9)
+print cin_ff
+
+* ----------------------------------------------------------------------------
+* Offset
+* ----------------------------------------------------------------------------
+
 save v(vdd) v(xdut.setb) v(xdut.resetb)
 
 * Each tran makes a plot of its own, so the bracket is kept in variables.

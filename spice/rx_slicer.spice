@@ -1,100 +1,123 @@
 * ----------------------------------------------------------------------------
-* rx_slicer.spice : StrongARM slicer with clock buffer and SR latch
+* rx_slicer.spice : preamplifier, boosted StrongARM and SR latch
 * ----------------------------------------------------------------------------
-* The tail switch and the precharge release follow the clk pin directly, so
-* sampling has no buffer delay. A cap_cmim pushes the tail below ground
-* during evaluation, because at ss_cold a 0.60 V common mode leaves the input
-* pair and the latch too little overdrive to regenerate within the period.
 
 .subckt rx_slicer inp inn clk q qb vdd vss
 
 * ----------------------------------------------------------------------------
-* Clock buffer
+* Preamplifier
 * ----------------------------------------------------------------------------
 
-* delayed clock
-xrdel   clk    clkrc  vss    rppd w=0.5u l=1u                       ; RC of the precharge delay, about 0.65 kOhm
-xcdel   vss    clkrc  vss    vss  sg13_lv_nmos w=2u   l=1u    ng=1   ; gate cap falls as rppd rises with the corner
-xdeln   clkdb  clkrc  vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; squares the RC ramp for the gate and keeper
-xdelp   clkdb  clkrc  vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   ; twice the NMOS for a mid-supply trip point
+* input pair
+xampinp  midn     inp      amptail  vss  sg13_lv_nmos w=6.4u l=0.35u ng=4   ; 2.24 um^2 sets the offset, and the input capacitance with it
+xampinn  midp     inn      amptail  vss  sg13_lv_nmos w=6.4u l=0.35u ng=4
+xamptail amptail  vss      vss      rppd w=1u   l=2.6u                      ; about 0.8 kOhm
 
-* precharge gate
-* pre follows the clk pin through the transmission gate while the delayed
-* clock is low, so evaluation starts on the pin's own edge. The gate closes
-* as the delayed clock rises and opens again as it falls, 250 ps plus the
-* delay after sampling, which puts the precharge edge midway between two
-* other phases' sampling edges.
-xpren   clk    clkdb  pre    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; completes the fall of pre to ground
-xprep   clk    clkrc  pre    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   ; wide, so the RC rather than the inverter sets the edge
-xclkbn  clkb   clk    vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; drives the pull-up, the cap reset and clkbb
-xclkbp  clkb   clk    vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xprehi  pre    clkb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1   ; finishes the rise that the gate leaves at 0.5 V
-xprekp  pre    clkdb  vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1   ; weak keeper from the clk fall to the precharge edge
+* cascodes
+* The cascodes keep the pair's Miller capacitance and the latch's kick off
+* inp and inn. Their gate sits at 0.79 of the supply rather than at the
+* supply, because the load drop doubles from ss_cold at 0.60 V to ff_cold
+* at 0.72 V.
+xcascn   ampn     vcascode midn     vss  sg13_lv_nmos w=6u   l=0.25u ng=2
+xcascp   ampp     vcascode midp     vss  sg13_lv_nmos w=6u   l=0.25u ng=2
+xcasup   vdd      vcascode vss      rhigh w=0.5u l=9.2u
+xcasdn   vcascode vss      vss      rhigh w=0.5u l=35u
 
-* tail boost
-* The boost node falls with clk but rises only once clkbb has fallen too.
-* The tail switch is then off, so the cap's return step stays off the held
-* drains, whose difference would otherwise reach the inputs at the sampling
-* edge of the phase two steps on.
-xclkbbn clkbb  clkb   vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1   ; drives the 8 um boost PMOS
-xclkbbp clkbb  clkb   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
-xbstn   boost  clk    vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=2   ; pulls the 38 fF cap down within 20 ps
-xbstnd  boost  clkbb  vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   ; only holds boost low until clkbb falls
-xbstpd  bstmid clkbb  vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=2   ; series pair recharges the cap within 200 ps at ss_cold
-xbstp   boost  clk    bstmid vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
-xcbst   boost  tailcap cap_cmim w=5u l=5u                            ; takes the tail about 0.45 V below ground
-xrst    tailcap clkb  vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1   ; empties the cap while clk is low
-xtail   tail   clk    tailcap vss sg13_lv_nmos w=4u   l=0.13u ng=4   ; below 200 Ohm with its source below ground
+* loads
+xloadn   vdd      ampn     vss      rppd w=0.5u l=6.75u                     ; about 3.6 kOhm, 2.6 to 3 GHz with the latch pair on
+xloadp   vdd      ampp     vss      rppd w=0.5u l=6.75u
+
+* ----------------------------------------------------------------------------
+* Clocks
+* ----------------------------------------------------------------------------
+
+* inverted clocks
+xclkbn   clkb     clk      vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xclkbp   clkb     clk      vdd      vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+xclkbbn  clkbb    clkb     vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xclkbbp  clkbb    clkb     vdd      vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* precharge delay
+* pre is the clk pin through an RC, so its fall 60 to 70 ps after the clk
+* fall moves by 9 ps over corners. No inverter follows it, because at
+* ss_cold two of them added 48 ps of spread.
+xrpre    clk      pre      vss      rppd w=0.5u l=1.4u                      ; low resistance, so the precharge PMOS gates hardly pull pre back up
+xcpre    vss      pre      vss      vss  sg13_lv_nmos w=5u   l=1.3u  ng=1   ; oxide capacitance falls as the rppd rises with the corner
+
+* ----------------------------------------------------------------------------
+* Tail boost
+* ----------------------------------------------------------------------------
+* The boost node falls with clk but rises only once clkbb has fallen too,
+* so the cap's return step stays off the held drains.
+
+xbstn    boost    clk      vss      vss  sg13_lv_nmos w=3.5u l=0.13u ng=2   ; pulls the 100 fF cap down within 30 ps
+xbstnd   boost    clkbb    vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   ; only holds boost low until clkbb falls
+xbstpd   bstmid   clkbb    vdd      vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+xbstp    boost    clk      bstmid   vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+xcbst    boost    tailcap  cap_cmim w=8u l=8u                               ; takes the tail 0.4 to 0.5 V below ground
+xrst     tailcap  clkb     vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1
+xtail    tail     clk      tailcap  vss  sg13_lv_nmos w=3u   l=0.13u ng=2
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 
-* input pair
-xinp    drainp inp    tail   vss  sg13_lv_nmos w=1u   l=0.25u ng=2   ; length with most current per fF at 0.60 V
-xinn    drainn inn    tail   vss  sg13_lv_nmos w=1u   l=0.25u ng=2
+* tail hold
+* The tail is held at ground while clk is low. The input pair then stays
+* in inversion, so its gate charge no longer pulls the preamplifier
+* outputs at the edge, and it works against the drain precharge as a
+* second gain stage.
+xtailhld tail     clkb     vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
-* kickback neutralization
-xneup   drainn inp    drainn vss  sg13_lv_nmos w=0.5u l=0.25u ng=1   ; half the pair, both ends on the far drain
-xneun   drainp inn    drainp vss  sg13_lv_nmos w=0.5u l=0.25u ng=1
+* input pair
+xinp     drainp   ampp     tail     vss  sg13_lv_nmos w=2.4u l=0.35u ng=2
+xinn     drainn   ampn     tail     vss  sg13_lv_nmos w=2.4u l=0.35u ng=2
 
 * latch
-xlatnp  setb   resetb drainp vss  sg13_lv_nmos w=0.5u l=0.13u ng=1   ; small, the output cap sets the regeneration time
-xlatnn  resetb setb   drainn vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xlatpp  setb   resetb vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1   ; restores the losing side, matched to the NMOS
-xlatpn  resetb setb   vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xlatnp   setb     resetb   drainp   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1
+xlatnn   resetb   setb     drainn   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1
+xlatpp   setb     resetb   vdd      vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1   ; small, the boosted NMOS do the regeneration
+xlatpn   resetb   setb     vdd      vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1
 
 * precharge
-xpreop  setb   pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; recovers from below ground within 170 ps at ss_cold
-xpreon  resetb pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xpredp  drainp pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xpredn  drainn pre    vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
+* Each node has its own pair of PMOS in series, one on pre and one on the
+* clk pin, so precharge starts on pre and ends on the sampling edge itself.
+xpreas   presetb  pre      vdd      vdd  sg13_lv_pmos w=20u  l=0.13u ng=4   ; wide, conducts with pre still halfway down
+xprecs   setb     clk      presetb  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
+xprear   preresb  pre      vdd      vdd  sg13_lv_pmos w=20u  l=0.13u ng=4
+xprecr   resetb   clk      preresb  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
+xpreadp  predrp   pre      vdd      vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+xprecdp  drainp   clk      predrp   vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1   ; holds the drain well above ground against the input pair
+xpreadn  predrn   pre      vdd      vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
+xprecdn  drainn   clk      predrn   vdd  sg13_lv_pmos w=1.5u l=0.13u ng=1
+
+* equalizers
+xeqout   setb     pre      resetb   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xeqdrain drainp   pre      drainn   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * SR latch
 * ----------------------------------------------------------------------------
+* Each output is pulled up by a PMOS on the winning latch node and pulled
+* down through one inverter from the losing one, and weak inverters hold it
+* through the rest of the period.
 
 * buffers
-* Two small inverters stand between each latch output and its NAND. Driven
-* directly, the NAND whose output must switch loads its input through Miller
-* coupling, which gave +-2 mV of hysteresis at tt.
-xbufs1n set    setb   vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   ; least load on the regenerating node
-xbufs1p set    setb   vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xbufs2n setbuf set    vss    vss  sg13_lv_nmos w=0.6u l=0.13u ng=1   ; fan-out of two into the NAND inputs
-xbufs2p setbuf set    vdd    vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
-xbufr1n reset  resetb vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xbufr1p reset  resetb vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xbufr2n rstbuf reset  vss    vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
-xbufr2p rstbuf reset  vdd    vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
+xbufsn   set      setb     vss      vss  sg13_lv_nmos w=0.4u l=0.13u ng=1
+xbufsp   set      setb     vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+xbufrn   reset    resetb   vss      vss  sg13_lv_nmos w=0.4u l=0.13u ng=1
+xbufrp   reset    resetb   vdd      vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* NAND pair
-xsetpa  q      setbuf vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; drives 5 fF and the other NAND
-xsetpb  q      qb     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1   ; all NAND devices equal, so both outputs match
-xsetna  qfoot  setbuf vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xsetnb  q      qb     qfoot  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xrstpa  qb     rstbuf vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xrstpb  qb     q      vdd    vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
-xrstna  qbfoot rstbuf vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-xrstnb  qb     q      qbfoot vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+* drivers
+xqup     q        setb     vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1   ; setb goes below ground, so this PMOS is fully on
+xqdn     q        reset    vss      vss  sg13_lv_nmos w=1.2u l=0.13u ng=1
+xqbup    qb       resetb   vdd      vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
+xqbdn    qb       set      vss      vss  sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* keepers
+xkeepqn  q        qb       vss      vss  sg13_lv_nmos w=0.18u l=0.13u ng=1  ; weaker than the drivers at every corner
+xkeepqp  q        qb       vdd      vdd  sg13_lv_pmos w=0.16u l=0.13u ng=1
+xkeepbn  qb       q        vss      vss  sg13_lv_nmos w=0.18u l=0.13u ng=1
+xkeepbp  qb       q        vdd      vdd  sg13_lv_pmos w=0.16u l=0.13u ng=1
 
 .ends rx_slicer
