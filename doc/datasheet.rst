@@ -51,8 +51,9 @@ rx_ctle_pair  two CTLEs: rppd and cap_cmim degenerated inverter into a      0.16
               rppd-degenerated diode-connected inverter
 rx_dcoc       rhigh and cap_cmim low-pass, folded NMOS-input error          3 uA
               amplifier on 2 pF, degenerated NMOS sink and its copy, bias
-rx_slicer     clock buffer with delayed precharge, StrongARM with a         0.34 mA
-              boosted tail and neutralized pair, NAND SR latch              each, 2 GHz
+rx_slicer     cascoded preamplifier, StrongARM with a boosted tail held     0.64 mA
+              at ground in precharge, series precharge ended by the clock   each, 2 GHz
+              pin, SR latch driven from the latch nodes
 ============  ============================================================  ===========
 
 4 Performance
@@ -76,6 +77,9 @@ Sink current, loop settled        19.9 uA     offset
 Slicer common mode                0.656 V     offset
 CTLE gain at 100 MHz              -3.7 dB     ctle_ac
 Output-stage gain-bandwidth       6.6 GHz     stage_gbw
+Slicer input capacitance          22.5 fF     slicer_offset
+Slicer sampling delay, source     -195 ps     slicer_aperture
+Slicer clock power, one pin       297 uW      slicer_resolve
 ================================  ==========  =========================
 
 5 Verification status

@@ -87,24 +87,28 @@ finding still fails and stands in signoff/pending.
      - serious
      - A minimum-length StrongARM at ss_cold has too little current to
        resolve 5 mV in time over the common-mode window.
-     - A cap_cmim pushes the tail about 0.45 V below ground during
-       evaluation. 5 mV now resolves at every corner, but q and qb settle
-       275 ps after the edge at ff_cold and 480 to 515 ps at the slow
-       corners, against 150 ps. The small input pair that keeps the kick
-       low gives an offset sigma of 14.6 mV against the planned 5 mV.
-     - slicer_resolve at every corner, slicer_offset with 20 samples
+     - A static preamplifier with a 2.24 um^2 pair sits in front of a
+       StrongARM whose tail is pushed about 0.4 V below ground and held
+       at ground during precharge. The offset sigma is 4.3 mV at tt and
+       4.2 mV at ss_cold over 20 samples. 5 mV resolves in 128 to 131 ps
+       at ff_cold, 142 to 151 ps at tt, 175 to 182 ps at ss_cold and 199
+       to 219 ps at ss_hot, against 150 ps. The input capacitance is 22 fF
+       per input.
+     - slicer_resolve at every corner, slicer_offset with 20 samples at tt
+       and ss_cold
      - open
    * - R7
      - serious
      - With 50% duty, precharge and regeneration of one slicer kick the
        inputs while another samples.
-     - An RC in the clock buffer puts the precharge edge 50 to 74 ps after
-       the clock's fall, and half-size neutralization devices sit on the
-       opposite drains. The decision-dependent kick is 3.4 mV at tt in the
-       lane, above the 2 mV aim. A first slicer without neutralization
-       kicked 6.8 mV and halved the tt eye.
-     - make kickback (prbs and prbs_held at tt, measure/kickback.py)
-     - open
+     - An RC from the clock pin puts the precharge edge 56 to 62 ps from
+       any other phase's sampling edge, and cascodes in the preamplifier
+       keep the latch off the inputs. The decision-dependent kick in the
+       slicer bench is 0.43 to 0.73 mV over the corners. An earlier slicer
+       with neutralization only kicked 3.4 mV at tt in the lane.
+     - slicer_resolve at every corner (kick_mv, precharge_gap_ps); make
+       kickback for the lane
+     - fixed in the slicer bench
    * - R8
      - serious
      - A PRBS source that does not start at 20 uA leaves the DC loop with a
@@ -156,8 +160,9 @@ finding still fails and stands in signoff/pending.
      - serious
      - A 4 fF stand-in per slicer input understates a slicer sized for 5 mV
        of offset sigma by ten times.
-     - The slicer's pair is 1 um by 0.25 um, about 1.8 fF per input, and
-       every lane bench carries the four real slicers.
+     - Every lane bench carries the four real slicers. Their
+       preamplifier pair, sized for the offset, loads each CTLE output
+       with 22 fF per slicer.
      - ac at every corner with rx_slicer
      - fixed
    * - V4
@@ -172,9 +177,10 @@ finding still fails and stands in signoff/pending.
      - serious
      - A StrongARM at ss_cold and 0.60 V common mode resolves 5 mV in about
        600 ps.
-     - Tail boost below ground and a precharge edge delayed past half a
-       period (R6). The slow corners still settle after 480 ps.
-     - slicer_resolve at ss_cold
+     - Tail boost below ground, a series precharge that the clock pin
+       ends, and a preamplifier gain of 2.3 to 3.5 (R6). The slow corners
+       settle 175 to 219 ps after the edge.
+     - slicer_resolve at ss_cold and ss_hot
      - open
    * - V6
      - minor

@@ -11,20 +11,20 @@
 * input pair
 xampinp  midn     inp      amptail  vss  sg13_lv_nmos w=6.4u l=0.35u ng=4   ; 2.24 um^2 sets the offset, and the input capacitance with it
 xampinn  midp     inn      amptail  vss  sg13_lv_nmos w=6.4u l=0.35u ng=4
-xamptail amptail  vss      vss      rppd w=1u   l=2.6u                      ; about 0.8 kOhm
+xamptail amptail  vss      vss      rppd w=1u   l=2.6u                      ; about 0.75 kOhm
 
 * cascodes
 * The cascodes keep the pair's Miller capacitance and the latch's kick off
 * inp and inn. Their gate sits at 0.79 of the supply rather than at the
-* supply, because the load drop doubles from ss_cold at 0.60 V to ff_cold
-* at 0.72 V.
+* supply, because the load drop more than doubles from ss_cold at 0.60 V
+* to ff_cold at 0.72 V.
 xcascn   ampn     vcascode midn     vss  sg13_lv_nmos w=6u   l=0.25u ng=2
 xcascp   ampp     vcascode midp     vss  sg13_lv_nmos w=6u   l=0.25u ng=2
 xcasup   vdd      vcascode vss      rhigh w=0.5u l=9.2u
 xcasdn   vcascode vss      vss      rhigh w=0.5u l=35u
 
 * loads
-xloadn   vdd      ampn     vss      rppd w=0.5u l=6.75u                     ; about 3.6 kOhm, 2.6 to 3 GHz with the latch pair on
+xloadn   vdd      ampn     vss      rppd w=0.5u l=6.75u                     ; about 3.6 kOhm, 2.6 to 3.4 GHz with the latch pair on
 xloadp   vdd      ampp     vss      rppd w=0.5u l=6.75u
 
 * ----------------------------------------------------------------------------
@@ -50,11 +50,11 @@ xcpre    vss      pre      vss      vss  sg13_lv_nmos w=5u   l=1.3u  ng=1   ; ox
 * The boost node falls with clk but rises only once clkbb has fallen too,
 * so the cap's return step stays off the held drains.
 
-xbstn    boost    clk      vss      vss  sg13_lv_nmos w=3.5u l=0.13u ng=2   ; pulls the 100 fF cap down within 30 ps
+xbstn    boost    clk      vss      vss  sg13_lv_nmos w=3.5u l=0.13u ng=2   ; wide, drives the 96 fF cap from the clk pin
 xbstnd   boost    clkbb    vss      vss  sg13_lv_nmos w=0.3u l=0.13u ng=1   ; only holds boost low until clkbb falls
 xbstpd   bstmid   clkbb    vdd      vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
 xbstp    boost    clk      bstmid   vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
-xcbst    boost    tailcap  cap_cmim w=8u l=8u                               ; takes the tail 0.4 to 0.5 V below ground
+xcbst    boost    tailcap  cap_cmim w=8u l=8u                               ; takes the tail about 0.4 V below ground
 xrst     tailcap  clkb     vss      vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 xtail    tail     clk      tailcap  vss  sg13_lv_nmos w=3u   l=0.13u ng=2
 

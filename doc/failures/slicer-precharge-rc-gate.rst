@@ -11,8 +11,8 @@ capacitance of those PMOS, and the winning output was still below ground
 at the next edge at ss_cold. Two inverters after the RC gave a sharp edge
 but moved it from 318 ps at ff_cold to 366 ps at ss_hot.
 
-The RC now has a low impedance (about 1 kOhm into an NMOS gate capacitance
+The RC now has a low impedance (under 1 kOhm into an NMOS gate capacitance
 and the gates of wide precharge PMOS), so the rising outputs barely move
 pre, and the precharge PMOS on the supply side are wide enough to conduct
-at a gate halfway down. The edge stays within the 300 to 325 ps window at
-every corner.
+with their gate halfway down. pre falls 310 to 319 ps after the rising
+edge over the corners, inside the 300 to 325 ps window.
