@@ -30,7 +30,7 @@ PROBE_AMPLITUDE  = 20e-3
 PROBE_EDGE       = 20e-12
 PROBE_FIRST_EDGE = 1e-9
 PROBE_START      = 4
-PROBE_OFFSETS    = np.arange(-60, 101, 2) * 1e-12
+PROBE_OFFSETS    = np.arange(-190, 99, 3) * 1e-12
 
 PAIRS_PER_LINE = 8
 

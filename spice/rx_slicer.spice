@@ -9,9 +9,9 @@
 * ----------------------------------------------------------------------------
 
 * input pair
-xampinp  midn     inp      amptail  vss  sg13_lv_nmos w=6.4u l=0.35u ng=4   ; 2.24 um^2 sets the offset, and the input capacitance with it
-xampinn  midp     inn      amptail  vss  sg13_lv_nmos w=6.4u l=0.35u ng=4
-xamptail amptail  vss      vss      rppd w=1u   l=2.6u                      ; about 0.75 kOhm
+xampinp  midn     inp      amptail  vss  sg13_lv_nmos w=2.4u l=0.25u ng=2   ; 0.6 um^2: 7 fF an input, offset sigma near 7.5 mV
+xampinn  midp     inn      amptail  vss  sg13_lv_nmos w=2.4u l=0.25u ng=2
+xamptail amptail  vss      vss      rppd w=1u   l=1.6u                      ; about 0.45 kOhm
 
 * cascodes
 * The cascodes keep the pair's Miller capacitance and the latch's kick off

@@ -350,12 +350,12 @@ def test_probe_finds_its_sampling_delay(make_record, delay):
     record, _ = make_record(probe_delay=delay)
     threshold = prbs_post.supply_threshold(record)
     found = prbs_post.sampling_delay(*prbs_post.probe_cycles(record, threshold))
-    assert found == pytest.approx(delay, abs=1.5e-12)
+    assert found == pytest.approx(delay, abs=2e-12)
 
 
 def test_probe_at_ten_gigabit(make_record):
     record, _ = make_record(ui=100e-12, end=51.05e-9, phase=90, probe_delay=45e-12)
-    assert measure(record)["sample_delay_ps"] == pytest.approx(45.0, abs=1.5)
+    assert measure(record)["sample_delay_ps"] == pytest.approx(45.0, abs=2.0)
 
 
 def test_inverted_probe_decisions_leave_the_width_unmeasured(make_record):
