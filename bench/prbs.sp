@@ -5,7 +5,7 @@
 * DC loop. The first clock edge sits at the centre of the typical eye and is
 * the same at every corner.
 
-.param clock_period=500p clock_delay=340p
+.param clock_period=500p clock_delay=393p
 .include $ROOT/bench/prbs7_8g.inc
 .include $ROOT/bench/prbs_lane.inc
 .include $ROOT/bench/clocks_running.inc

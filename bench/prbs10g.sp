@@ -5,7 +5,7 @@
 * DC loop. The first clock edge sits at the centre of the typical eye and is
 * the same at every corner.
 
-.param clock_period=400p clock_delay=300p
+.param clock_period=400p clock_delay=353p
 .include $ROOT/bench/prbs7_10g.inc
 .include $ROOT/bench/prbs_lane.inc
 .include $ROOT/bench/clocks_running.inc

@@ -248,3 +248,34 @@ mismatch from -16.7 to about -25 dB at ff_cold. The filter costs about
 README and the datasheet. The bandwidth row stays missed at tt and the slow
 corners after three recorded attempts; bit errors at every corner remain
 binding, so the eye must stay open at the slower bandwidth.
+
+8.4 Changes from the plan of revision 3
+.......................................
+
+The lane as built differs from the architecture's revision 3 (sections 10.2
+and 10.3) in the points below.
+
+- The CTLE keeps the degenerated diode-inverter load of revision 2 and does
+  not reach the planned 6 dB of boost, for the reason of 8.2. Its devices
+  and resistors were scaled by two (driver 5.8 um NMOS over 0.76 kOhm and
+  104 fF, load 5.2 um NMOS over 0.58 kOhm), so that its output pole stays
+  near 7.5 GHz at tt with four slicers of 7 fF on each output.
+- Both TIAs run from one filtered supply, vddt, through 10 Ohm of rppd with
+  25 pF of NMOS gate capacitance to vss. This is the reserve named for
+  finding R4. The TIA outputs carry the supply ripple in common at nearly
+  0 dB at 2 GHz, and mismatch of main and replica turned that into -16.7 dB
+  of differential gain at ff_cold.
+- Each slicer has a static preamplifier (NMOS pair 2.4 by 0.25 um with
+  cascodes and 3.6 kOhm rppd loads, gain 2.3 to 3.5) in front of the
+  StrongARM. It isolates the kick and speeds the latch. Its pair gives about
+  7 fF on each input and about 7.5 mV of offset sigma; the planned 5 mV
+  would need 22 fF on each input, which closed the lane's eye at tt.
+- The well-bias clamp is a fixed fraction of the supply, 0.315 vdd, so the
+  slow corners rest at about 0.355 V rather than 0.4 V. The loop regulates
+  at tt near 0.15 V.
+- Each PRBS run carries a fifth, probe slicer whose input steps across zero
+  at a different offset from its clock edge in every cycle. The run finds
+  the slicer's sampling instant from it, and the horizontal eye is measured
+  around that instant. The preamplifier places the instant about 60 ps
+  ahead of the clock edge, so the clock delay of the PRBS benches was moved
+  by that amount.
