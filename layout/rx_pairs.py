@@ -37,10 +37,10 @@ SIZES = {
     "xcmn":  (5.83, 5.83),
 }
 
-DECOUPLING_ROWS = 5
+DECOUPLING_ROWS = 4
 
 # ----------------------------------------------------------------------------
-# Layers and pitches
+# Layers and rules
 # ----------------------------------------------------------------------------
 
 DRAWN = {
@@ -62,25 +62,15 @@ DRAWN = {
     "TopVia1":   (125, 0),
     "TopMetal1": (126, 0),
 }
-LABEL = {
-    "Metal1": (8, 25),
-    "Metal2": (10, 25),
-}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
-# PCell fingers sit 0.51 um apart, and islands of diffusion 0.21 um apart
-# keep that pitch for their strips.
+# PCell fingers sit 0.51 um apart. Islands of a row and the rows themselves
+# stand further apart than the 0.21 um of diffusion spacing, because the
+# Metal1 strips facing each other across a gap couple about 0.1 fF per um.
 PITCH = 0.51
-TRACK = 0.8
-TRUNK = 0.9
-WIRE = 0.3
-
-# Gate straps of NMOS rows sit 0.9 um from the diffusion and leave on Metal3,
-# those of PMOS rows 1.7 um away and leave on Metal4, so that the two rows'
-# lines never meet in the channel.
-NMOS_STRAP = (0.9, "Metal3")
-PMOS_STRAP = (1.7, "Metal4")
+GAP = 0.6
+WIRE = 0.2
 
 
 # ----------------------------------------------------------------------------
@@ -94,15 +84,13 @@ class Block:
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.name = name
-        self.taps = {}
 
     # A DTrans of two whole numbers is read as a rotation and a mirror flag,
     # so offsets are always passed as vectors.
-    def place(self, pcell, x, y, **params):
+    def place(self, pcell, x, y, turn=db.DTrans.R0, **params):
         params = {key: f"{value:.3f}u" if isinstance(value, float) else value for key, value in params.items()}
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, db.DVector(x, y))))
 
     def rect(self, layer, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -112,33 +100,26 @@ class Block:
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
-        shapes = self.top.shapes(self.layout.layer(*LABEL[layer]))
+        number, _ = DRAWN[layer]
+        shapes = self.top.shapes(self.layout.layer(number, 25))
         shapes.insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def via(self, x, y, low, high):
+    # Stack from metal low to metal high, with a landing patch on a strip. The
+    # pads meet the minimum metal area; a via inside a wire goes without them.
+    def via(self, x, y, low, high, pads=True):
         for level in range(low, high):
             self.square(VIAS[level - 1], x, y, 0.19)
-        for level in range(low, high + 1):
-            self.square(METALS[level - 1], x, y, 0.4)
+        for level in range(max(low, 2), high + 1):
+            if pads:
+                self.square(METALS[level - 1], x, y, 0.38)
+        if low == 1:
+            self.rect("Metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)
 
-    def hline(self, y, x1, x2, layer="Metal3"):
-        self.rect(layer, min(x1, x2) - WIRE / 2, y - WIRE / 2, max(x1, x2) + WIRE / 2, y + WIRE / 2)
-
-    def vline(self, x, y1, y2, layer="Metal2", width=WIRE):
-        self.rect(layer, x - width / 2, min(y1, y2) - WIRE / 2, x + width / 2, max(y1, y2) + WIRE / 2)
-
-    # line dropped onto its trunk
-    def land(self, net, x, y, layer="Metal3"):
-        self.via(x, y, 2, METALS.index(layer) + 1)
-        self.reach(net, y)
-
-    def reach(self, net, y):
-        self.taps.setdefault(net, []).append(y)
-
-    def trunks(self, columns, widths={}):
-        for net, x in columns.items():
-            if net in self.taps:
-                self.vline(x, min(self.taps[net]), max(self.taps[net]), width=widths.get(net, WIRE))
+    def wire(self, layer, *points, width=WIRE):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            assert x1 == x2 or y1 == y2
+            self.rect(layer, min(x1, x2) - width / 2, min(y1, y2) - width / 2,
+                      max(x1, x2) + width / 2, max(y1, y2) + width / 2)
 
     def write(self, path):
         os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -151,169 +132,154 @@ class Block:
 # Matched row of main (A) and replica (B) fingers
 # ----------------------------------------------------------------------------
 
-# Islands are strings of finger letters, with a dummy finger (d) closing each
-# end of the row. A and B alternate, and all wiring of A is drawn above the
-# diffusion and that of B below it as its mirror image, because the supply
-# rejection needs main and replica to see the same parasitics.
-def matched_row(block, model, width, islands, left, centre, nets, columns, side, strap):
-    offset, layer = strap
-    top, bottom = centre + width / 2, centre - width / 2
-    edges = {+1: ("A", top), -1: ("B", bottom)}
-    track_y = {}
-    for sign, (letter, edge) in edges.items():
-        names = dict.fromkeys([nets["D" + letter], nets["S" + letter], nets["rail"]])
-        for index, net in enumerate(names):
-            track_y[net, sign] = edge + sign * (offset + TRACK * (index + 1))
-
-    strips, gates = [], []
-    x = left
-    for island in ["d", *islands, "d"]:
-        fingers = len(island)
-        block.place(model, x, bottom, w=width * fingers, l="0.13u", ng=str(fingers))
-        strips += [(x + 0.15 + PITCH * index, net) for index, net in enumerate(strip_nets(island, nets))]
-        if island == "d":
-            tie_dummy(block, x, top, bottom)
-        else:
-            gates += [(x + 0.405 + PITCH * index, letter) for index, letter in enumerate(island)]
-        x += PITCH * (fingers + 1)
-    right = x - 0.21
-    exit_x = right + 0.5 if side > 0 else left - 0.5
-
-    # strips to their tracks
-    for strip_x, net in strips:
-        for sign, (letter, edge) in edges.items():
-            if (net, sign) in track_y:
-                y = edge - sign * 0.2
-                block.rect("Metal1", strip_x - 0.125, y - 0.145, strip_x + 0.125, y + 0.145)
-                block.square("Via1", strip_x, y, 0.19)
-                block.rect("Metal2", strip_x - 0.1, y - sign * 0.145, strip_x + 0.1, track_y[net, sign] + sign * 0.15)
-                block.square("Via2", strip_x, track_y[net, sign], 0.19)
-
-    # tracks to their trunks
-    for (net, sign), y in track_y.items():
-        xs = [strip_x for strip_x, strip_net in strips if strip_net == net]
-        if net in (nets["DA"], nets["DB"]):
-            block.hline(y, min(xs + [exit_x]), max(xs + [exit_x]))
-            if layer == "Metal4":
-                block.via(exit_x, y, 3, 4)
-            block.hline(y, exit_x, columns[net], layer)
-            block.land(net, columns[net], y, layer)
-        else:
-            block.hline(y, min(xs + [columns[net]]), max(xs + [columns[net]]))
-            block.land(net, columns[net], y)
-
-    # gate straps
-    for sign, (letter, edge) in edges.items():
-        y = edge + sign * offset
-        xs = [gate_x for gate_x, gate_letter in gates if gate_letter == letter]
-        for gate_x in xs:
-            block.rect("GatPoly", gate_x - 0.065, edge + sign * 0.18, gate_x + 0.065, y)
-            block.rect("GatPoly", gate_x - 0.15, y - 0.18, gate_x + 0.15, y + 0.18)
-            block.square("Cont", gate_x, y, 0.16)
-        block.rect("Metal1", min(xs + [exit_x]) - 0.15, y - 0.13, max(xs + [exit_x]) + 0.15, y + 0.13)
-        block.via(exit_x, y, 1, METALS.index(layer) + 1)
-        block.hline(y, exit_x, columns[nets["G" + letter]], layer)
-        block.land(nets["G" + letter], columns[nets["G" + letter]], y, layer)
-
-    return right, track_y
+# Islands are lists of strip roles: D or S with the letter of the finger, and
+# R for the rail strips of a dummy finger. A row holds one or more devices,
+# with a dummy finger between two devices and at each end. It is centred on
+# y = 0, and all wiring of A is drawn above it and that of B below it as its
+# mirror image, because the supply rejection needs main and replica to see the
+# same parasitics.
+DUMMY = ["R", "R"]
+SHARED = {
+    4: [["DA", "S", "DB", "S", "DA"], ["DB", "S", "DA", "S", "DB"]],
+    2: [["DA", "S", "DB"], ["DA", "S", "DB"]],
+}
 
 
-# A single A finger turns its drain to the left and a single B finger to the
-# right, so that the row stays its own mirror image with A and B exchanged.
-def strip_nets(island, nets):
-    if island == "d":
-        return [nets["rail"]] * 2
-    if island == "A":
-        return [nets["DA"], nets["SA"]]
-    if island == "B":
-        return [nets["SB"], nets["DB"]]
-    assert island == "AB" and nets["SA"] == nets["SB"]
-    return [nets["DA"], nets["SA"], nets["DB"]]
+def island_width(roles):
+    return 0.3 + PITCH * (len(roles) - 1)
 
 
-# dummy tied at both ends
-def tie_dummy(block, x, top, bottom):
-    for edge, sign in ((top, +1), (bottom, -1)):
-        block.rect("GatPoly", x + 0.255, edge + sign * 0.18, x + 0.555, edge + sign * 0.54)
-        block.square("Cont", x + 0.405, edge + sign * 0.36, 0.16)
-        block.rect("Metal1", x + 0.07, edge - sign * 0.1, x + 0.23, edge + sign * 0.49)
-        block.rect("Metal1", x + 0.58, edge - sign * 0.1, x + 0.74, edge + sign * 0.49)
-        block.rect("Metal1", x + 0.07, edge + sign * 0.23, x + 0.74, edge + sign * 0.49)
+class Row:
+
+    # devices in order of increasing x
+    def __init__(self, block, model, names, left, islands=SHARED):
+        self.block = block
+        self.strips, self.gates, self.dummies = [], [], []
+        self.edge = {}
+        fingers = [SIZES[name][0] / SIZES[name][2] for name in names]
+        x = left
+        for index, name in enumerate(names):
+            finger = fingers[index]
+            self.edge[name] = finger / 2
+            x = self.dummy(model, x, max(fingers[max(index - 1, 0):index + 1]))
+            for roles in islands[SIZES[name][2]]:
+                count = len(roles) - 1
+                block.place(model, x, -finger / 2, w=finger * count, l="0.13u", ng=str(count))
+                self.strips += [(x + 0.15 + PITCH * k, name, role) for k, role in enumerate(roles)]
+                for k in range(count):
+                    letter = (roles[k] + roles[k + 1]).strip("DSR")[0]
+                    self.gates.append((x + 0.405 + PITCH * k, name, letter))
+                x += island_width(roles) + GAP
+        x = self.dummy(model, x, fingers[-1])
+        self.left, self.right = left, x - GAP
+        if model == "pmos":
+            height = max(fingers) / 2 + 0.3
+            block.rect("pSD", left - 0.18, -height, self.right + 0.18, height)
+
+    def dummy(self, model, x, finger):
+        self.block.place(model, x, -finger / 2, w=finger, l="0.13u", ng="1")
+        self.strips += [(x + 0.15, None, "R"), (x + 0.15 + PITCH, None, "R")]
+        self.dummies.append((x, finger / 2))
+        return x + island_width(DUMMY) + GAP
+
+    # centre of the dummy between two devices
+    def between(self, first, second):
+        a = [x for x, device, _ in self.strips if device == first]
+        b = [x for x, device, _ in self.strips if device == second]
+        return (max(a) + min(b)) / 2 if max(a) < min(b) else (max(b) + min(a)) / 2
+
+    def edges(self):
+        return max(self.edge.values())
+
+    def xs(self, name, role):
+        return [x for x, device, strip in self.strips if device == name and strip == role]
+
+    def gate_xs(self, name, letter):
+        return [x for x, device, gate in self.gates if device == name and gate == letter]
+
+    # rail on Metal4 along the centre line, dummy gates tied at both edges
+    def rail(self):
+        for x, device, role in self.strips:
+            if role == "S":
+                self.block.via(x, 0.0, 1, 4)
+        for x, edge in self.dummies:
+            for strip in (x + 0.15, x + 0.15 + PITCH):
+                self.block.via(strip, 0.0, 1, 4, pads=False)
+            for layer in ("Metal2", "Metal3"):
+                self.block.rect(layer, x - 0.04, -0.19, x + 0.85, 0.19)
+            tie_dummy(self.block, x, edge)
+        self.block.wire("Metal4", (self.strips[0][0], 0.0), (self.strips[-1][0], 0.0), width=0.3)
+
+    # drains of one letter of some devices on a Metal2 bus inside the diffusion
+    def bus(self, names, letter, height):
+        sign = +1 if letter == "A" else -1
+        xs = [x for name in names for x in self.xs(name, "D" + letter)]
+        for x in xs:
+            self.block.via(x, sign * height, 1, 2, pads=False)
+        self.block.wire("Metal2", (min(xs) - 0.1, sign * height), (max(xs) + 0.1, sign * height))
+        return min(xs), max(xs)
+
+    # gates of one letter on a Metal1 strap beyond the diffusion
+    def strap(self, name, letter):
+        sign = +1 if letter == "A" else -1
+        edge = self.edge[name]
+        y = sign * (edge + 0.54)
+        xs = self.gate_xs(name, letter)
+        for x in xs:
+            self.pad(x, edge, sign)
+        self.block.rect("Metal1", min(xs) - 0.15, y - 0.13, max(xs) + 0.15, y + 0.13)
+        return y
+
+    # Each gate of a diode-connected device is tied to the drain strip beside
+    # it, which is shorter than a strap across the device.
+    def diode(self, name, letter):
+        sign = +1 if letter == "A" else -1
+        edge = self.edge[name]
+        for x in self.gate_xs(name, letter):
+            drain = min(self.xs(name, "D" + letter), key=lambda strip: abs(strip - x))
+            self.pad(x, edge, sign)
+            self.block.rect("Metal1", min(x, drain) - 0.08, sign * (edge + 0.41), max(x, drain) + 0.08, sign * (edge + 0.67))
+            self.block.rect("Metal1", drain - 0.08, sign * (edge - 0.1), drain + 0.08, sign * (edge + 0.67))
+
+    def pad(self, x, edge, sign):
+        y = sign * (edge + 0.54)
+        self.block.rect("GatPoly", x - 0.065, sign * (edge + 0.18), x + 0.065, y)
+        self.block.rect("GatPoly", x - 0.15, y - 0.18, x + 0.15, y + 0.18)
+        self.block.square("Cont", x, y, 0.16)
 
 
-def row_width(islands):
-    return PITCH * (sum(len(island) + 1 for island in islands) + 4) - 0.21
+def tie_dummy(block, x, edge):
+    for sign in (+1, -1):
+        y = sign * edge
+        block.rect("GatPoly", x + 0.255, y + sign * 0.18, x + 0.555, y + sign * 0.54)
+        block.square("Cont", x + 0.405, y + sign * 0.36, 0.16)
+        block.rect("Metal1", x + 0.07, y - sign * 0.1, x + 0.23, y + sign * 0.49)
+        block.rect("Metal1", x + 0.58, y - sign * 0.1, x + 0.74, y + sign * 0.49)
+        block.rect("Metal1", x + 0.07, y + sign * 0.23, x + 0.74, y + sign * 0.49)
 
 
-def transistor(name):
-    width, length, fingers = SIZES[name]
-    return width / fingers
+# ----------------------------------------------------------------------------
+# Resistors and capacitors
+# ----------------------------------------------------------------------------
 
-
-# bands of NMOS and PMOS rows
-def bands(block, rows, nmos_right, pmos_left, columns, islands_of):
-    edges = {"nmos": [], "pmos": []}
-    tracks = []
-    centre, below = 0.0, None
-    for nmos, pmos, nets in rows:
-        count = len({nets["DA"], nets["SpA"], nets["prail"]})
-        half = transistor(pmos) / 2 + PMOS_STRAP[0] + TRACK * count + 0.15
-        centre += 0.0 if below is None else below + half + 0.4
-        below = half
-        band = {}
-        for model, name, side, strap in (("nmos", nmos, +1, NMOS_STRAP), ("pmos", pmos, -1, PMOS_STRAP)):
-            width = transistor(name)
-            islands = islands_of(SIZES[name][2])
-            row_nets = dict(nets, rail=nets[model[0] + "rail"], SA=nets["S" + model[0] + "A"], SB=nets["S" + model[0] + "B"])
-            left = nmos_right - row_width(islands) if side > 0 else pmos_left
-            right, band[model] = matched_row(block, model, width, islands, left, centre, row_nets, columns, side, strap)
-            edges[model].append((left, right, centre - width / 2, centre + width / 2))
-        tracks.append((centre, band))
-    return edges, tracks
-
-
-# isolated p-well and vpw tie
-def isolated_well(block, edges, tie_x):
-    left = tie_x - 0.8
-    right = max(edge[1] for edge in edges) + 1.0
-    bottom = min(edge[2] for edge in edges) - 1.8
-    top = max(edge[3] for edge in edges) + 1.8
-    block.place("isolbox", left, bottom, l=right - left + 2.1, w=top - bottom + 2.1, cont_ring="O")
-    block.place("ptap1", tie_x, bottom + 1.0, w=0.5, l=top - bottom - 2.0)
-    block.label("Metal1", "vpw", tie_x + 0.25, (top + bottom) / 2)
-    block.label("Metal1", "vdd", left - 0.54, (top + bottom) / 2)
-    return left - 1.05, right + 1.05, bottom - 1.05, top + 1.05
-
-
-# biased nwell and vnw tie
-def biased_well(block, edges):
-    left = min(edge[0] for edge in edges) - 0.6
-    tie_x = max(edge[1] for edge in edges) + 1.2
-    bottom = min(edge[2] for edge in edges) - 2.2
-    top = max(edge[3] for edge in edges) + 2.2
-    block.rect("NWell", left, bottom, tie_x + 1.5, top)
-    block.place("ntap1", tie_x, bottom + 0.6, w=1.0, l=top - bottom - 1.2)
-    block.label("Metal1", "vnw", tie_x + 0.5, (top + bottom) / 2)
-    return left, tie_x + 1.5, bottom, top
-
-
-# resistor head to its trunk
-def head(block, net, x_head, y, columns):
-    x_trunk = columns[net]
-    block.rect("Metal1", min(x_head, x_trunk) - 0.2, y - 0.15, max(x_head, x_trunk) + 0.2, y + 0.15)
-    block.via(x_trunk, y, 1, 2)
-    block.reach(net, y)
-
-
-# stripe between two tracks
-def stripe(block, name, x, centre, ends):
+# Vertical rppd stripe whose head at the end `sign` sits at height y; returns
+# the height of the other head.
+def stripe(block, name, x, y, sign):
     width, length = SIZES[name]
-    block.place("rppd", x - width / 2, centre - length / 2, w=width, l=length, b="0")
-    for sign, line_y in zip((+1, -1), ends):
-        y = centre + sign * (length / 2 + 0.28)
-        block.via(x, y, 1, 2)
-        block.vline(x, y, line_y)
-        block.square("Via2", x, line_y, 0.19)
+    bottom = y - 0.28 - length if sign > 0 else y + 0.28
+    block.place("rppd", x - width / 2, bottom, w=width, l=length, b="0")
+    return y - sign * (length + 0.56)
+
+
+# Horizontal rppd stripe centred on height y, with the head on its near end at
+# x and its body running in direction away; returns the far head's x.
+def lying(block, name, x, y, away):
+    width, length = SIZES[name]
+    if away < 0:
+        block.place("rppd", x - 0.28, y - width / 2, turn=db.DTrans.R90, w=width, l=length, b="0")
+    else:
+        block.place("rppd", x + 0.28, y + width / 2, turn=db.DTrans.R270, w=width, l=length, b="0")
+    return x + away * (length + 0.56)
 
 
 # Implant and extraction blocks of a group of stripes are drawn whole, because
@@ -325,7 +291,7 @@ def cover(block, x1, y1, x2, y2):
 
 # MIM with both plates brought to Metal4 pads. The capacitor lies above its
 # landing at (x, y) for rise +1 and below it for -1.
-def mim(block, name, x, y, rise, side):
+def mim(block, name, x, y, rise, side, tab=0.5):
     size = SIZES[name][0]
     near = y + rise * 1.31
     low = min(near, near + rise * size)
@@ -334,126 +300,197 @@ def mim(block, name, x, y, rise, side):
     block.square("TopVia1", x, y, 0.42)
     block.square("Metal5", x, y, 0.62)
     block.via(x, y, 4, 5)
-    tab = x + side * (size / 2 + 1.2)
-    block.rect("Metal5", tab + 0.3 * side, low + size / 2 - 0.3, x, low + size / 2 + 0.3)
-    block.via(tab, low + size / 2, 4, 5)
-    return tab, low + size / 2
-
-
-# Metal4 drop onto a track
-def down(block, x, y_from, y_to):
-    block.vline(x, y_from, y_to, "Metal4")
-    block.via(x, y_to, 3, 4)
-
-
-# channel trunks, replica mirrored
-def channel(main, replica):
-    columns = {net: -TRUNK * (index + 0.5) for index, net in enumerate(main)}
-    columns.update({net: TRUNK * (index + 0.5) for index, net in enumerate(replica)})
-    return columns
+    tab_x, tab_y = x + side * (size / 2 + 1.2), round((low + tab * size) / 0.005) * 0.005
+    block.rect("Metal5", tab_x + 0.3 * side, tab_y - 0.3, x, tab_y + 0.3)
+    block.via(tab_x, tab_y, 4, 5)
+    return tab_x, tab_y
 
 
 # ----------------------------------------------------------------------------
 # TIA pair
 # ----------------------------------------------------------------------------
 
+# Rows from the channel outward, on each side of it: name, gate and drain.
+TIA_ROWS = [
+    ("xm1", "in", "n1"),
+    ("xm2", "n1", "n2"),
+    ("xm2d", "n2", "n2"),
+    ("xm3", "n2", "out"),
+    ("xm3d", "out", "out"),
+]
+TIA_NETS = {
+    +1: dict(in_="inm", n1="m1", n2="m2", out="outm", fb="fbm"),
+    -1: dict(in_="inr", n1="r1", n2="r2", out="outr", fb="fbr"),
+}
+
+# Heights above the centre line of the lines that cross the channel: the
+# first-stage drain runs inside the rows, the others above the straps.
+N1_BUS = 1.1
+N2_BUS = 0.5
+OUT_BUS = 0.8
+N2_LANE = 3.6
+OUT_LANE = 4.8
+IN_LANE = 6.5
+
+# NMOS diffusion inside the isolbox, nBuLay enclosure 1.24 um
+ISOLBOX_MARGIN = 0.6
+
+# Channel between the isolbox (left, NMOS) and the nwell (right, PMOS), with
+# RF and RF2 of both TIAs side by side in its middle.
+STRIPES = {"xrfm": 0.45, "xrf2m": 1.35}
+COVER = 1.8
+ISOLBOX_EDGE = -(COVER + 0.5)
+NWELL_EDGE = COVER + 0.5
+NMOS_INNER = ISOLBOX_EDGE - 1.05 - ISOLBOX_MARGIN
+PMOS_INNER = NWELL_EDGE + 0.4
+
+# Well ties run along both long sides of each row, inside its well.
+PTAP = 2.8
+ISOLBOX_TOP = 3.8
+NTAP = 5.5
+NWELL_TOP = 6.3
+
+
 def tia_pair():
     block = Block("rx_tia_pair")
-    columns = channel(["inm", "m1", "m2", "outm"], ["inr", "r1", "r2", "outr"])
-    columns.update(vss=-17.0, vddt=16.5)
-    nmos_right, pmos_left = -5.4, 5.4
+    names = [name for name, _, _ in TIA_ROWS]
 
-    # inverters and diode loads
-    common = dict(nrail="vss", prail="vddt", SnA="vss", SnB="vss", SpA="vddt", SpB="vddt")
-    rows = [
-        ("xm1n", "xm1p", dict(common, GA="inm", GB="inr", DA="m1", DB="r1")),
-        ("xm2n", "xm2p", dict(common, GA="m1", GB="r1", DA="m2", DB="r2")),
-        ("xm2dn", "xm2dp", dict(common, GA="m2", GB="r2", DA="m2", DB="r2")),
-        ("xm3n", "xm3p", dict(common, GA="m2", GB="r2", DA="outm", DB="outr")),
-        ("xm3dn", "xm3dp", dict(common, GA="outm", GB="outr", DA="outm", DB="outr")),
-    ]
-    edges, tracks = bands(block, rows, nmos_right, pmos_left, columns, lambda fingers: ["AB"] * fingers)
+    # one row on each side of the channel
+    rows = {}
+    for side, model, suffix in ((-1, "nmos", "n"), (+1, "pmos", "p")):
+        devices = [name + suffix for name in names]
+        if side < 0:
+            probe = Row(Block("probe"), model, devices[::-1], 0.0)
+            rows[side] = Row(block, model, devices[::-1], NMOS_INNER - probe.right)
+        else:
+            rows[side] = Row(block, model, devices, PMOS_INNER)
+        rows[side].rail()
 
-    # RF and RF2 in the channel under their trunks. The far end of each RF
-    # rises in its output's column and stops just short of the output trunk,
-    # where the level above closes the loop. The replica stripes sit lower by
-    # the offset between the two output trunks, so that inputs, returns and
-    # RF2 get equal wiring.
-    low = {net: min(block.taps[net]) for net in block.taps}
-    high = {net: max(block.taps[net]) for net in block.taps}
-    offset = low["outm"] - low["outr"]
-    width, length = SIZES["xrfm"]
-    start = {"inm": high["inm"], "inr": high["inm"] - offset}
-    assert low["inr"] <= start["inr"] <= high["inr"]
-    for sign, net, port, output in ((-1, "inm", "fbm", "outm"), (+1, "inr", "fbr", "outr")):
-        x = sign * TRUNK / 2
-        block.place("rppd", x - width / 2, start[net] + 0.28, w=width, l=length, b="0")
-        head(block, net, x, start[net], columns)
-        columns[port] = columns[output]
-        head(block, port, x, start[net] + length + 0.56, columns)
-        block.reach(port, low[output] - 0.6)
-        block.label("Metal2", port, columns[port], low[output] - 0.6)
+    for sign, letter in ((+1, "A"), (-1, "B")):
+        nets = TIA_NETS[sign]
+        for side, suffix in ((-1, "n"), (+1, "p")):
+            row = rows[side]
+            first, second, diode2, third, diode3 = (name + suffix for name in names)
+            inner = max if side < 0 else min
+            straps = {name: row.strap(name, letter) for name in (first, second, third)}
+            row.diode(diode2, letter)
+            row.diode(diode3, letter)
 
-    # RF2 within the spans of both its trunks
-    width, length = SIZES["xrf2m"]
-    lowest = max(low["m1"], low["m2"] - length - 0.56, low["r1"] + offset, low["r2"] - length - 0.56 + offset)
-    highest = min(high["m1"], high["m2"] - length - 0.56, high["r1"] + offset, high["r2"] - length - 0.56 + offset)
-    assert lowest <= highest
-    bottoms = []
-    for sign, inner, outer, shift in ((-1, "m1", "m2", 0.0), (+1, "r1", "r2", offset)):
-        x, y = sign * TRUNK * 1.5, (lowest + highest) / 2 - shift
-        block.place("rppd", x - width / 2, y + 0.28, w=width, l=length, b="0")
-        head(block, inner, x, y, columns)
-        head(block, outer, x, y + length + 0.56, columns)
-        bottoms.append(y)
-    cover(block, -TRUNK * 2, min(bottoms + [start["inr"]]) - 0.33, TRUNK * 2,
-          max(bottoms[0] + length, start["inm"] + SIZES["xrfm"][1]) + 0.89)
+            # first stage drains to the second stage's gates
+            low, high = row.bus([first], letter, N1_BUS)
+            block.wire("Metal2", ((high if side < 0 else low), sign * N1_BUS), (side * 0.1, sign * N1_BUS))
+            end = low if side < 0 else high
+            turn = row.between(first, second)
+            reach = inner(row.gate_xs(second, letter))
+            block.wire("Metal2", (end, sign * N1_BUS), (turn, sign * N1_BUS), (turn, straps[second]), (reach, straps[second]))
+            block.via(reach, straps[second], 1, 2)
 
-    # photodiode and bond dummy
-    replica_strap = tracks[0][0] - transistor("xm1p") / 2 - PMOS_STRAP[0]
-    tab = mim(block, "xcdum", columns["inr"], replica_strap, +1, -1)
-    block.hline(tab[1], tab[0], columns["vss"], "Metal4")
-    block.land("vss", columns["vss"], tab[1], "Metal4")
+            # second stage and its load
+            low, high = row.bus([second, diode2], letter, N2_BUS)
+            end = low if side < 0 else high
+            turn = row.between(diode2, third)
+            reach = inner(row.gate_xs(third, letter))
+            block.wire("Metal2", (end, sign * N2_BUS), (turn, sign * N2_BUS), (turn, straps[third]), (reach, straps[third]))
+            block.via(reach, straps[third], 1, 2)
+            x = inner(row.xs(second, "D" + letter))
+            block.via(x, sign * N2_BUS, 2, 3, pads=False)
+            block.wire("Metal3", (x, sign * (N2_BUS - 0.05)), (x, sign * N2_LANE), (0.0, sign * N2_LANE))
 
-    # wells
-    tie_x = nmos_right - row_width(["AB"] * 4) - 1.0
-    iso_left, iso_right, iso_bottom, iso_top = isolated_well(block, edges["nmos"], tie_x)
-    biased_well(block, edges["pmos"])
+            # output stage and its load
+            row.bus([third, diode3], letter, OUT_BUS)
+            x = inner(row.xs(third, "D" + letter))
+            block.via(x, sign * OUT_BUS, 2, 5)
+            block.wire("Metal5", (x, sign * OUT_BUS), (x, sign * OUT_LANE), (0.0, sign * OUT_LANE))
 
-    # supply filter
+            # input straps over the channel
+            x = inner(row.gate_xs(first, letter))
+            block.via(x, straps[first], 1, 2)
+            block.via(x, sign * IN_LANE, 2, 3)
+            block.wire("Metal2", (x, straps[first]), (x, sign * IN_LANE))
+            block.wire("Metal3", (x, sign * IN_LANE), (0.0, sign * IN_LANE))
+
+        # RF and RF2 stand in the channel with their replicas turned half a
+        # turn about its centre. RF2's far end reaches the first-stage drain
+        # on Metal4 at the edge of the stripes.
+        x = -sign * STRIPES["xrfm"]
+        far = stripe(block, "xrfm", x, sign * IN_LANE, sign)
+        block.via(x, sign * IN_LANE, 1, 3)
+        block.label("Metal1", nets["fb"], x, far)
+        x = -sign * STRIPES["xrf2m"]
+        far = stripe(block, "xrf2m", x, sign * N2_LANE, sign)
+        block.via(x, sign * N2_LANE, 1, 3)
+        link = -sign * (COVER + 0.25)
+        drop = far - sign * 0.35
+        block.wire("Metal1", (x, far), (link, far), (link, drop), width=0.3)
+        block.via(link, drop, 1, 4)
+        block.wire("Metal4", (link, drop), (link, sign * N1_BUS))
+        block.via(link, sign * N1_BUS, 2, 4)
+
+        block.label("Metal3", nets["in_"], 0.0, sign * IN_LANE)
+        block.label("Metal5", nets["out"], 0.0, sign * OUT_LANE)
+        block.label("Metal2", nets["n1"], 0.0, sign * N1_BUS)
+        block.label("Metal3", nets["n2"], 0.0, sign * N2_LANE)
+
+    cover(block, -COVER, -IN_LANE - 0.61, COVER, IN_LANE + 0.61)
+
+    # photodiode and bond dummy below the replica input
+    tab = mim(block, "xcdum", STRIPES["xrfm"], -IN_LANE, -1, -1)
+    block.via(STRIPES["xrfm"], -IN_LANE, 3, 4)
+
+    # wells and their ties
+    nmos, pmos = rows[-1], rows[+1]
+    height = max(nmos.edge.values())
+    inside = (nmos.left - ISOLBOX_MARGIN, NMOS_INNER + ISOLBOX_MARGIN)
+    block.place("isolbox", inside[0], -ISOLBOX_TOP, l=inside[1] - inside[0] + 2.1, w=2 * ISOLBOX_TOP + 2.1, cont_ring="O")
+    for sign in (+1, -1):
+        block.place("ptap1", inside[0] + 0.6, sign * PTAP - 0.2, w=inside[1] - inside[0] - 1.2, l=0.4)
+    block.label("Metal1", "vpw", inside[0] + 1.0, PTAP)
+    block.label("Metal1", "vdd", inside[0] - 0.54, 0.0)
+    well = (NWELL_EDGE, pmos.right + 0.4)
+    block.rect("NWell", well[0], -NWELL_TOP, well[1], NWELL_TOP)
+    for sign in (+1, -1):
+        block.place("ntap1", well[0] + 0.6, sign * NTAP - 0.5, w=well[1] - well[0] - 1.2, l=1.0)
+    block.label("Metal1", "vnw", well[0] + 1.2, NTAP)
+
+    # supplies out of the row ends
+    vss_x, vddt_x = inside[0] - 1.05 - 1.2, well[1] + 1.2
+    block.wire("Metal4", (vss_x, 0.0), (nmos.strips[0][0], 0.0), width=0.6)
+    block.wire("Metal4", (pmos.strips[-1][0], 0.0), (vddt_x, 0.0), width=0.6)
+    block.label("Metal4", "vss", vss_x, 0.0)
+
+    # supply filter under the isolbox, from its ring to the decoupling
     width, length = SIZES["xrfil"]
-    filter_x, filter_y = iso_right - 1.5, iso_bottom - 2.2
+    filter_x, filter_y = inside[0] + 3.0, -ISOLBOX_TOP - 1.05 - 0.5 - length - 0.61
     block.place("rppd", filter_x, filter_y, w=width, l=length, b="0")
-    block.rect("Metal1", iso_right - 1.1, filter_y + 0.71, iso_right - 0.5, iso_bottom + 0.6)
-    block.rect("Metal1", filter_x + width - 0.1, filter_y - 0.43, columns["vddt"] + 0.2, filter_y - 0.13)
-    block.via(columns["vddt"], filter_y - 0.28, 1, 2)
-    block.reach("vddt", filter_y - 0.28)
+    block.rect("Metal1", filter_x + 1.0, filter_y + length + 0.13, filter_x + 1.6, -ISOLBOX_TOP - 0.5)
 
-    # decoupling rows
-    total, length, fingers = SIZES["xcdec"]
+    # decoupling rows below, gates on vddt at the top of each row
+    total, gate_length, fingers = SIZES["xcdec"]
     per_row = fingers // DECOUPLING_ROWS
-    pitch = length + 0.38
+    pitch = gate_length + 0.38
     span = per_row * pitch + 0.3
-    row_x = columns["vss"] + 1.5
-    for row in range(DECOUPLING_ROWS):
-        y = filter_y - 2.0 - 11.64 * (row + 1)
-        block.place("nmos", row_x, y, w=total / DECOUPLING_ROWS, l=length, ng=str(per_row))
+    row_x = (vss_x + vddt_x) / 2 - span / 2
+    top_y = min(filter_y - 0.43, tab[1] - 3.6) - 0.6
+    block.rect("Metal1", filter_x + 1.0, filter_y - 0.43, filter_x + 1.6, top_y)
+    for index in range(DECOUPLING_ROWS):
+        y = top_y - 10.49 - index * 11.64
+        block.place("nmos", row_x, y, w=total / DECOUPLING_ROWS, l=gate_length, ng=str(per_row))
         block.rect("GatPoly", row_x + 0.34, y + 10.18, row_x + span - 0.34, y + 10.54)
         for finger in range(per_row):
-            block.square("Cont", row_x + 0.34 + length / 2 + pitch * finger, y + 10.36, 0.16)
+            block.square("Cont", row_x + 0.34 + gate_length / 2 + pitch * finger, y + 10.36, 0.16)
         for strip in range(per_row + 1):
             block.rect("Metal1", row_x + 0.07 + pitch * strip, y - 0.25, row_x + 0.23 + pitch * strip, y)
-        block.rect("Metal1", row_x + 0.34, y + 10.23, max(columns["vddt"] + 0.2, row_x + span - 0.34), y + 10.49)
-        block.via(columns["vddt"], y + 10.36, 1, 2)
-        block.reach("vddt", y + 10.36)
+        block.rect("Metal1", row_x + 0.34, y + 10.23, vddt_x + 0.3, y + 10.49)
+        block.via(vddt_x, y + 10.36, 1, 4)
         block.place("ptap1", row_x, y - 0.75, w=span, l=0.4)
-        block.rect("Metal1", columns["vss"] - 0.4, y - 0.85, row_x + span, y - 0.25)
-        block.via(columns["vss"], y - 0.55, 1, 2)
-        block.reach("vss", y - 0.55)
+        block.rect("Metal1", vss_x - 0.3, y - 0.85, row_x + span, y - 0.25)
+        block.via(vss_x, y - 0.55, 1, 4)
+    bottom = top_y - DECOUPLING_ROWS * 11.64
+    block.wire("Metal4", (vss_x, 0.0), (vss_x, bottom), width=1.0)
+    block.wire("Metal4", (vddt_x, 0.0), (vddt_x, bottom + 1.0), width=1.0)
 
-    block.trunks(columns, widths={"vss": 1.0, "vddt": 1.0})
-    for net in ("inm", "inr", "outm", "outr", "vss"):
-        block.label("Metal2", net, columns[net], max(block.taps[net]))
+    # bond dummy's bottom plate to vss
+    block.wire("Metal4", tab, (vss_x, tab[1]), width=0.6)
     return block
 
 
@@ -461,80 +498,167 @@ def tia_pair():
 # CTLE pair
 # ----------------------------------------------------------------------------
 
+# Main and replica have sources of their own, so every finger is an island.
+SINGLE = {
+    2: [["DA", "SA"], ["SB", "DB"]] * 2,
+    4: [["DA", "SA"], ["SB", "DB"]] * 4,
+}
+CTLE_NETS = {
+    +1: dict(in_="inm", out="outm", sn="msn", sp="msp", ln="mln", lp="mlp"),
+    -1: dict(in_="inr", out="outr", sn="rsn", sp="rsp", ln="rln", lp="rlp"),
+}
+
+# The channel is the well spacing alone: NW.b1 1.8 um between isolbox and
+# nwell, and the degeneration resistors stand at the outer ends of the rows.
+C_ISOLBOX_EDGE = -1.0
+C_NWELL_EDGE = 1.0
+C_NMOS_INNER = C_ISOLBOX_EDGE - 1.05 - ISOLBOX_MARGIN
+C_PMOS_INNER = C_NWELL_EDGE + 0.4
+SOURCE_VIA = 0.045
+C_IN_LANE = 2.6
+C_PTAP = 3.0
+C_ISOLBOX_TOP = 3.8
+C_NTAP = 5.0
+C_NWELL_TOP = 5.8
+
+
 def ctle_pair():
     block = Block("rx_ctle_pair")
-    columns = channel(["inm", "outm"], ["inr", "outr"])
-    nmos_right, pmos_left = -2.6, 2.6
-    islands = lambda fingers: ["A", "B"] * fingers
+    devices = {-1: ("xmn", "xmln"), +1: ("xmp", "xmlp")}
 
-    # The main degeneration stripe is the nearer one on the NMOS side and the
-    # farther one on the PMOS side, so that the source tracks come out equal.
-    ring_left = nmos_right - row_width(islands(2)) - 2.85
-    nwell_right = pmos_left + row_width(islands(4)) + 3.7
-    near, far = ring_left - 1.2, ring_left - 2.6
-    columns.update(msn=near, mln=near, rsn=far, rln=far)
-    near, far = nwell_right + 1.2, nwell_right + 2.6
-    columns.update(rsp=near, rlp=near, msp=far, mlp=far)
-    columns.update(vss=ring_left - 12.6, vdd=nwell_right + 12.6)
-
-    # degenerated inverters and diode loads
-    common = dict(nrail="vss", prail="vdd")
-    rows = [
-        ("xmn", "xmp", dict(common, GA="inm", GB="inr", DA="outm", DB="outr",
-                            SnA="msn", SnB="rsn", SpA="msp", SpB="rsp")),
-        ("xmln", "xmlp", dict(common, GA="outm", GB="outr", DA="outm", DB="outr",
-                              SnA="mln", SnB="rln", SpA="mlp", SpB="rlp")),
-    ]
-    edges, tracks = bands(block, rows, nmos_right, pmos_left, columns, islands)
-
-    # degeneration resistors
-    for (centre, band), (nmos, pmos, nets), name in zip(tracks, rows, ("xrmn", "xrmln")):
-        for model, rail in (("nmos", "vss"), ("pmos", "vdd")):
-            y = band[model]
-            main, replica = nets["S" + model[0] + "A"], nets["S" + model[0] + "B"]
-            stripe(block, name, columns[main], centre, (y[main, +1], y[rail, -1]))
-            stripe(block, name, columns[replica], centre, (y[rail, +1], y[replica, -1]))
-            length = SIZES[name][1]
-            cover(block, min(columns[main], columns[replica]) - 0.7, centre - length / 2 - 0.61,
-                  max(columns[main], columns[replica]) + 0.7, centre + length / 2 + 0.61)
-
-    # degeneration capacitors
-    centre, band = tracks[0]
-    size = SIZES["xcmn"][0]
-    for model, rail, side in (("nmos", "vss", -1), ("pmos", "vdd", +1)):
-        y = band[model]
-        x = columns["rsn" if side < 0 else "msp"] + side * (size / 2 + 1.8)
-        if model == "nmos":
-            for net, sign in (("msn", +1), ("rsn", -1)):
-                block.hline(y[net, sign], columns[net], x)
-                block.via(x, y[net, sign], 3, 4)
-                tab = mim(block, "xcmn", x, y[net, sign], sign, side)
-                down(block, tab[0], tab[1], y[rail, sign])
+    # one row on each side of the channel
+    rows = {}
+    for side, model in ((-1, "nmos"), (+1, "pmos")):
+        names = list(devices[side])
+        if side < 0:
+            probe = Row(Block("probe"), model, names[::-1], 0.0, SINGLE)
+            rows[side] = Row(block, model, names[::-1], C_NMOS_INNER - probe.right, SINGLE)
         else:
-            for net, sign in (("msp", +1), ("rsp", -1)):
-                block.via(x, y[rail, sign], 3, 4)
-                tab = mim(block, "xcmn", x, y[rail, sign], sign, side)
-                block.hline(y[net, sign], columns[net], tab[0])
-                down(block, tab[0], tab[1], y[net, sign])
+            rows[side] = Row(block, model, names, C_PMOS_INNER, SINGLE)
+        row = rows[side]
+        for x, edge in row.dummies:
+            for strip in (x + 0.15, x + 0.15 + PITCH):
+                block.via(strip, 0.0, 1, 5, pads=False)
+            for layer in ("Metal2", "Metal3", "Metal4"):
+                block.rect(layer, x - 0.04, -0.19, x + 0.85, 0.19)
+            tie_dummy(block, x, edge)
+        block.wire("Metal5", (row.strips[0][0], 0.0), (row.strips[-1][0], 0.0), width=0.3)
 
-    # wells and ring tie
-    tie_x = nmos_right - row_width(islands(2)) - 1.0
-    iso_left, iso_right, iso_bottom, iso_top = isolated_well(block, edges["nmos"], tie_x)
-    biased_well(block, edges["pmos"])
-    ring_y = iso_top - 0.51
-    block.via(iso_right - 1.5, ring_y, 1, 4)
-    block.hline(ring_y, iso_right - 1.5, columns["vdd"], "Metal4")
-    block.land("vdd", columns["vdd"], ring_y, "Metal4")
+    ends = {}
+    for sign, letter in ((+1, "A"), (-1, "B")):
+        nets = CTLE_NETS[sign]
+        crossing = {}
+        for side in (-1, +1):
+            row = rows[side]
+            driver, load = devices[side]
+            inner = max if side < 0 else min
+            outer = min if side < 0 else max
+            strap = row.strap(driver, letter)
+            row.diode(load, letter)
 
-    # substrate tie
-    low, high = min(block.taps["vss"]), max(block.taps["vss"])
-    block.place("ptap1", columns["vss"] - 0.25, low, w=0.5, l=high - low)
-    for y in (low + 0.3, high - 0.3):
-        block.via(columns["vss"], y, 1, 2)
+            # drains, across the channel at the middle
+            heights = {name: row.edge[name] - 0.15 for name in (driver, load)}
+            low, high = row.bus([driver], letter, heights[driver])
+            end = (high, low)[side > 0]
+            block.wire("Metal2", (end, sign * heights[driver]), (0.0, sign * heights[driver]))
+            crossing[side] = heights[driver]
+            low, high = row.bus([load], letter, heights[load])
+            turn = row.between(driver, load)
+            block.wire("Metal2", (outer(row.xs(driver, "D" + letter)), sign * heights[driver]), (turn, sign * heights[driver]),
+                       (turn, sign * heights[load]), (inner(row.xs(load, "D" + letter)), sign * heights[load]))
 
-    block.trunks(columns, widths={"vss": 1.0, "vdd": 1.0})
-    for net in ("inm", "inr", "outm", "outr", "vss", "vdd"):
-        block.label("Metal2", net, columns[net], max(block.taps[net]))
+            # sources on stubs to buses above the row, to the row's end
+            edge = row.edges()
+            lanes = {load: (edge + 1.0, 3), driver: (edge + 1.8, 4)}
+            for name in (driver, load):
+                y, level = lanes[name]
+                xs = row.xs(name, "S" + letter)
+                for x in xs:
+                    block.via(x, sign * SOURCE_VIA, 1, 3, pads=False)
+                    block.rect("Metal2", x - 0.25, sign * SOURCE_VIA - 0.145, x + 0.25, sign * SOURCE_VIA + 0.145)
+                    block.wire("Metal3", (x, sign * (SOURCE_VIA - 0.15)), (x, sign * y))
+                    block.via(x, sign * y, 3, level)
+                far = row.left - 1.0 if side < 0 else row.right + 1.0
+                block.wire(METALS[level - 1], (inner(xs), sign * y), (far, sign * y))
+                ends[name, sign] = (far, sign * y, level)
+
+            # input straps over the channel
+            x = inner(row.gate_xs(driver, letter))
+            block.via(x, strap, 1, 2)
+            block.wire("Metal2", (x, strap), (x, sign * C_IN_LANE), (0.0, sign * C_IN_LANE))
+
+        block.wire("Metal2", (0.0, sign * crossing[-1]), (0.0, sign * crossing[+1]))
+        block.label("Metal2", nets["in_"], 0.0, sign * C_IN_LANE)
+        block.label("Metal2", nets["out"], 0.0, sign * crossing[-1])
+
+    # wells and their ties
+    nmos, pmos = rows[-1], rows[+1]
+    inside = (nmos.left - ISOLBOX_MARGIN, C_NMOS_INNER + ISOLBOX_MARGIN)
+    block.place("isolbox", inside[0], -C_ISOLBOX_TOP, l=inside[1] - inside[0] + 2.1, w=2 * C_ISOLBOX_TOP + 2.1, cont_ring="O")
+    for sign in (+1, -1):
+        block.place("ptap1", inside[0] + 0.6, sign * C_PTAP - 0.2, w=inside[1] - inside[0] - 1.2, l=0.4)
+    block.label("Metal1", "vpw", inside[0] + 1.0, C_PTAP)
+    ring = inside[1] + 0.54
+    block.label("Metal1", "vdd", ring, 0.0)
+    well = (C_NWELL_EDGE, pmos.right + 0.4)
+    block.rect("NWell", well[0], -C_NWELL_TOP, well[1], C_NWELL_TOP)
+    for sign in (+1, -1):
+        block.place("ntap1", well[0] + 1.4, sign * C_NTAP - 0.5, w=well[1] - well[0] - 2.0, l=1.0)
+    block.label("Metal1", "vnw", well[0] + 2.0, C_NTAP)
+
+    # ring to the PMOS rail, which is vdd
+    block.via(ring, 0.0, 1, 5)
+    block.wire("Metal5", (ring, 0.0), (pmos.strips[0][0], 0.0), width=0.3)
+
+    # degeneration resistors at the row ends, main above and replica below
+    for side, rail, outside in ((-1, "vss", inside[0] - 1.05), (+1, "vdd", well[1])):
+        driver, load = devices[side]
+        near = outside + side * 0.83
+        columns = []
+        for name, resistor, y in ((load, "xrmln", 0.7), (driver, "xrmn", 2.1)):
+            for sign in (+1, -1):
+                columns.append(lying(block, resistor, near, sign * y, side))
+                far, height, level = ends[name, sign]
+                head = sign * (y + 0.2)
+                drop = near - side * (0.6 if name == driver else 0.0)
+                block.wire(METALS[level - 1], (far, height), (drop, height), (drop, head))
+                block.via(drop, head, 1, level)
+                block.wire("Metal1", (drop, head), (near, head), width=0.3)
+        length = SIZES["xrmn"][1]
+        cover(block, near + side * (length + 0.89), -2.78, near - side * 0.33, 2.78)
+        for x, y in ((columns[0], 0.7), (columns[-1], 2.1)):
+            block.wire("Metal2", (x, -y - 0.2), (x, y + 0.2))
+            for sign in (+1, -1):
+                block.via(x, sign * (y + 0.2), 1, 2)
+        block.wire("Metal2", (columns[0], 0.0), (columns[-1], 0.0))
+        row = rows[side]
+        block.wire("Metal5", ((row.strips[0][0], row.strips[-1][0])[side > 0], 0.0), (columns[0], 0.0), width=0.3)
+        block.via(columns[0], 0.0, 2, 5)
+        ends[rail] = columns[-1]
+
+    # degeneration capacitors above the resistors, replica below
+    size = SIZES["xcmn"][0]
+    for sign in (+1, -1):
+        nets = CTLE_NETS[sign]
+        far, height, level = ends["xmn", sign]
+        drop = inside[0] - 1.05 - 0.83 + 0.6
+        x = drop - 3.5
+        block.wire("Metal4", (drop, height), (drop, sign * 3.3), (x, sign * 3.3))
+        tab = mim(block, "xcmn", x, sign * 3.3, sign, -1)
+        block.wire("Metal4", tab, (ends["vss"], tab[1]), (ends["vss"], sign * 2.1))
+        block.via(ends["vss"], sign * 2.1, 2, 4)
+        far, height, level = ends["xmp", sign]
+        x = well[1] + 0.83 + 3.0
+        block.wire("Metal4", (ends["vdd"], sign * 2.1), (ends["vdd"], sign * (2.9 + 0.4)), (x, sign * 3.3))
+        block.via(ends["vdd"], sign * 2.1, 2, 4)
+        tab = mim(block, "xcmn", x, sign * 3.3, sign, -1, tab=(0.1 if sign > 0 else 0.9))
+        block.wire("Metal4", (far, height), (tab[0], height), tab)
+
+    # substrate tie beyond the vss column
+    block.place("ptap1", ends["vss"] - 1.4, -2.2, w=0.5, l=4.4)
+    block.wire("Metal1", (ends["vss"] - 1.15, 0.0), (ends["vss"], 0.0), width=0.3)
+    block.via(ends["vss"], 0.0, 1, 2)
+    block.label("Metal2", "vss", ends["vss"], 0.0)
     return block
 
 
