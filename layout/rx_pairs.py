@@ -182,11 +182,13 @@ class Row:
         self.dummies.append((x, finger / 2))
         return x + island_width(DUMMY) + GAP
 
-    # centre of the dummy between two devices
-    def between(self, first, second):
+    # Gap between a device and the dummy that follows it towards the next
+    # device, where a line can rise clear of both sets of strips.
+    def beside(self, first, second):
         a = [x for x, device, _ in self.strips if device == first]
         b = [x for x, device, _ in self.strips if device == second]
-        return (max(a) + min(b)) / 2 if max(a) < min(b) else (max(b) + min(a)) / 2
+        step = (0.3 + GAP) / 2
+        return max(a) + step if max(a) < min(b) else min(a) - step
 
     def edges(self):
         return max(self.edge.values())
@@ -197,18 +199,20 @@ class Row:
     def gate_xs(self, name, letter):
         return [x for x, device, gate in self.gates if device == name and gate == letter]
 
-    # rail on Metal4 along the centre line, dummy gates tied at both edges
-    def rail(self):
-        for x, device, role in self.strips:
-            if role == "S":
-                self.block.via(x, 0.0, 1, 4)
+    # Rail on Metal5 along the centre line, where it couples least to the
+    # drain strips it crosses; dummy gates tied at both edges.
+    def rail(self, sources=True):
+        if sources:
+            for x, device, role in self.strips:
+                if role == "S":
+                    self.block.via(x, 0.0, 1, 5)
         for x, edge in self.dummies:
             for strip in (x + 0.15, x + 0.15 + PITCH):
-                self.block.via(strip, 0.0, 1, 4, pads=False)
-            for layer in ("Metal2", "Metal3"):
+                self.block.via(strip, 0.0, 1, 5, pads=False)
+            for layer in ("Metal2", "Metal3", "Metal4"):
                 self.block.rect(layer, x - 0.04, -0.19, x + 0.85, 0.19)
             tie_dummy(self.block, x, edge)
-        self.block.wire("Metal4", (self.strips[0][0], 0.0), (self.strips[-1][0], 0.0), width=0.3)
+        self.block.wire("Metal5", (self.strips[0][0], 0.0), (self.strips[-1][0], 0.0), width=0.3)
 
     # drains of one letter of some devices on a Metal2 bus inside the diffusion
     def bus(self, names, letter, height):
@@ -231,15 +235,23 @@ class Row:
         return y
 
     # Each gate of a diode-connected device is tied to the drain strip beside
-    # it, which is shorter than a strap across the device.
+    # it, and the drains are joined on Metal2 over these ties, beyond the
+    # diffusion, where the bus crosses no strip and stays clear of the other
+    # letter's bus.
     def diode(self, name, letter):
         sign = +1 if letter == "A" else -1
         edge = self.edge[name]
+        y = sign * (edge + 0.54)
+        xs = []
         for x in self.gate_xs(name, letter):
             drain = min(self.xs(name, "D" + letter), key=lambda strip: abs(strip - x))
             self.pad(x, edge, sign)
-            self.block.rect("Metal1", min(x, drain) - 0.08, sign * (edge + 0.41), max(x, drain) + 0.08, sign * (edge + 0.67))
-            self.block.rect("Metal1", drain - 0.08, sign * (edge - 0.1), drain + 0.08, sign * (edge + 0.67))
+            self.block.rect("Metal1", min(x, drain) - 0.08, y - 0.13, max(x, drain) + 0.08, y + 0.13)
+            self.block.rect("Metal1", drain - 0.08, sign * (edge - 0.1), drain + 0.08, y + sign * 0.13)
+            xs.append(round((x + drain) / 0.01) * 0.005)
+            self.block.square("Via1", xs[-1], y, 0.19)
+        self.block.wire("Metal2", (min(xs) - 0.1, y), (max(xs) + 0.1, y))
+        return min(xs), max(xs), y
 
     def pad(self, x, edge, sign):
         y = sign * (edge + 0.54)
@@ -326,8 +338,6 @@ TIA_NETS = {
 # Heights above the centre line of the lines that cross the channel: the
 # first-stage drain runs inside the rows, the others above the straps.
 N1_BUS = 1.1
-N2_BUS = 0.5
-OUT_BUS = 0.8
 N2_LANE = 3.6
 OUT_LANE = 4.8
 IN_LANE = 6.5
@@ -372,35 +382,42 @@ def tia_pair():
             row = rows[side]
             first, second, diode2, third, diode3 = (name + suffix for name in names)
             inner = max if side < 0 else min
+            outer = min if side < 0 else max
             straps = {name: row.strap(name, letter) for name in (first, second, third)}
-            row.diode(diode2, letter)
-            row.diode(diode3, letter)
+            loads = {name: row.diode(name, letter) for name in (diode2, diode3)}
 
             # first stage drains to the second stage's gates
             low, high = row.bus([first], letter, N1_BUS)
             block.wire("Metal2", ((high if side < 0 else low), sign * N1_BUS), (side * 0.1, sign * N1_BUS))
             end = low if side < 0 else high
-            turn = row.between(first, second)
+            turn = row.beside(first, second)
             reach = inner(row.gate_xs(second, letter))
             block.wire("Metal2", (end, sign * N1_BUS), (turn, sign * N1_BUS), (turn, straps[second]), (reach, straps[second]))
             block.via(reach, straps[second], 1, 2)
 
-            # second stage and its load
-            low, high = row.bus([second, diode2], letter, N2_BUS)
-            end = low if side < 0 else high
-            turn = row.between(diode2, third)
+            # second stage, its load and the output stage's gates
+            height = row.edge[second] - 0.2
+            low, high = row.bus([second], letter, height)
+            near, far, load = loads[diode2]
+            turn = row.beside(second, diode2)
+            block.wire("Metal2", ((low, high)[side > 0], sign * height), (turn, sign * height), (turn, load), (inner(near, far), load))
+            turn = row.beside(diode2, third)
             reach = inner(row.gate_xs(third, letter))
-            block.wire("Metal2", (end, sign * N2_BUS), (turn, sign * N2_BUS), (turn, straps[third]), (reach, straps[third]))
+            block.wire("Metal2", (outer(near, far), load), (turn, load), (turn, straps[third]), (reach, straps[third]))
             block.via(reach, straps[third], 1, 2)
             x = inner(row.xs(second, "D" + letter))
-            block.via(x, sign * N2_BUS, 2, 3, pads=False)
-            block.wire("Metal3", (x, sign * (N2_BUS - 0.05)), (x, sign * N2_LANE), (0.0, sign * N2_LANE))
+            block.via(x, sign * height, 2, 3, pads=False)
+            block.wire("Metal3", (x, sign * (height - 0.05)), (x, sign * N2_LANE), (0.0, sign * N2_LANE))
 
             # output stage and its load
-            row.bus([third, diode3], letter, OUT_BUS)
+            height = row.edge[third] - 0.2
+            low, high = row.bus([third], letter, height)
+            near, far, load = loads[diode3]
+            turn = row.beside(third, diode3)
+            block.wire("Metal2", ((low, high)[side > 0], sign * height), (turn, sign * height), (turn, load), (inner(near, far), load))
             x = inner(row.xs(third, "D" + letter))
-            block.via(x, sign * OUT_BUS, 2, 5)
-            block.wire("Metal5", (x, sign * OUT_BUS), (x, sign * OUT_LANE), (0.0, sign * OUT_LANE))
+            block.via(x, sign * height, 2, 5)
+            block.wire("Metal5", (x, sign * height), (x, sign * OUT_LANE), (0.0, sign * OUT_LANE))
 
             # input straps over the channel
             x = inner(row.gate_xs(first, letter))
@@ -454,9 +471,11 @@ def tia_pair():
 
     # supplies out of the row ends
     vss_x, vddt_x = inside[0] - 1.05 - 1.2, well[1] + 1.2
-    block.wire("Metal4", (vss_x, 0.0), (nmos.strips[0][0], 0.0), width=0.6)
-    block.wire("Metal4", (pmos.strips[-1][0], 0.0), (vddt_x, 0.0), width=0.6)
-    block.label("Metal4", "vss", vss_x, 0.0)
+    block.wire("Metal5", (vss_x, 0.0), (nmos.strips[0][0], 0.0), width=0.6)
+    block.wire("Metal5", (pmos.strips[-1][0], 0.0), (vddt_x, 0.0), width=0.6)
+    for x in (vss_x, vddt_x):
+        block.via(x, 0.0, 4, 5)
+    block.label("Metal5", "vss", vss_x, 0.0)
 
     # supply filter under the isolbox, from its ring to the decoupling
     width, length = SIZES["xrfil"]
@@ -535,14 +554,7 @@ def ctle_pair():
             rows[side] = Row(block, model, names[::-1], C_NMOS_INNER - probe.right, SINGLE)
         else:
             rows[side] = Row(block, model, names, C_PMOS_INNER, SINGLE)
-        row = rows[side]
-        for x, edge in row.dummies:
-            for strip in (x + 0.15, x + 0.15 + PITCH):
-                block.via(strip, 0.0, 1, 5, pads=False)
-            for layer in ("Metal2", "Metal3", "Metal4"):
-                block.rect(layer, x - 0.04, -0.19, x + 0.85, 0.19)
-            tie_dummy(block, x, edge)
-        block.wire("Metal5", (row.strips[0][0], 0.0), (row.strips[-1][0], 0.0), width=0.3)
+        rows[side].rail(sources=False)
 
     ends = {}
     for sign, letter in ((+1, "A"), (-1, "B")):
@@ -554,18 +566,15 @@ def ctle_pair():
             inner = max if side < 0 else min
             outer = min if side < 0 else max
             strap = row.strap(driver, letter)
-            row.diode(load, letter)
+            near, far, joined = row.diode(load, letter)
 
             # drains, across the channel at the middle
-            heights = {name: row.edge[name] - 0.15 for name in (driver, load)}
-            low, high = row.bus([driver], letter, heights[driver])
-            end = (high, low)[side > 0]
-            block.wire("Metal2", (end, sign * heights[driver]), (0.0, sign * heights[driver]))
-            crossing[side] = heights[driver]
-            low, high = row.bus([load], letter, heights[load])
-            turn = row.between(driver, load)
-            block.wire("Metal2", (outer(row.xs(driver, "D" + letter)), sign * heights[driver]), (turn, sign * heights[driver]),
-                       (turn, sign * heights[load]), (inner(row.xs(load, "D" + letter)), sign * heights[load]))
+            height = row.edge[driver] - 0.15
+            low, high = row.bus([driver], letter, height)
+            block.wire("Metal2", ((high, low)[side > 0], sign * height), (0.0, sign * height))
+            crossing[side] = height
+            turn = row.beside(driver, load)
+            block.wire("Metal2", ((low, high)[side > 0], sign * height), (turn, sign * height), (turn, joined), (inner(near, far), joined))
 
             # sources on stubs to buses above the row, to the row's end
             edge = row.edges()
