@@ -223,9 +223,9 @@ class Row:
         self.block.wire("Metal2", (min(xs) - 0.1, sign * height), (max(xs) + 0.1, sign * height))
         return min(xs), max(xs)
 
-    # gates of one letter on a Metal1 strap beyond the diffusion
-    def strap(self, name, letter):
-        sign = +1 if letter == "A" else -1
+    # gates of one letter on a Metal1 strap beyond the diffusion, on the side
+    # of the centre line given by sign
+    def strap(self, name, letter, sign):
         edge = self.edge[name]
         y = sign * (edge + 0.54)
         xs = self.gate_xs(name, letter)
@@ -383,7 +383,7 @@ def tia_pair():
             first, second, diode2, third, diode3 = (name + suffix for name in names)
             inner = max if side < 0 else min
             outer = min if side < 0 else max
-            straps = {name: row.strap(name, letter) for name in (first, second, third)}
+            straps = {name: row.strap(name, letter, sign) for name in (first, second, third)}
             loads = {name: row.diode(name, letter) for name in (diode2, diode3)}
 
             # first stage drains to the second stage's gates
@@ -450,10 +450,6 @@ def tia_pair():
 
     cover(block, -COVER, -IN_LANE - 0.61, COVER, IN_LANE + 0.61)
 
-    # photodiode and bond dummy below the replica input
-    tab = mim(block, "xcdum", STRIPES["xrfm"], -IN_LANE, -1, -1)
-    block.via(STRIPES["xrfm"], -IN_LANE, 3, 4)
-
     # wells and their ties
     nmos, pmos = rows[-1], rows[+1]
     height = max(nmos.edge.values())
@@ -477,19 +473,24 @@ def tia_pair():
         block.via(x, 0.0, 4, 5)
     block.label("Metal5", "vss", vss_x, 0.0)
 
+    # photodiode and bond dummy below the replica input, bottom plate to vss
+    tab = mim(block, "xcdum", STRIPES["xrfm"], -IN_LANE, -1, -1)
+    block.via(STRIPES["xrfm"], -IN_LANE, 3, 4)
+    block.wire("Metal4", tab, (vss_x, tab[1]), width=0.6)
+
     # supply filter under the isolbox, from its ring to the decoupling
     width, length = SIZES["xrfil"]
     filter_x, filter_y = inside[0] + 3.0, -ISOLBOX_TOP - 1.05 - 0.5 - length - 0.61
     block.place("rppd", filter_x, filter_y, w=width, l=length, b="0")
     block.rect("Metal1", filter_x + 1.0, filter_y + length + 0.13, filter_x + 1.6, -ISOLBOX_TOP - 0.5)
 
-    # decoupling rows below, gates on vddt at the top of each row
+    # decoupling rows below the bond dummy, gates on vddt at the top of each row
     total, gate_length, fingers = SIZES["xcdec"]
     per_row = fingers // DECOUPLING_ROWS
     pitch = gate_length + 0.38
     span = per_row * pitch + 0.3
     row_x = (vss_x + vddt_x) / 2 - span / 2
-    top_y = min(filter_y - 0.43, tab[1] - 3.6) - 0.6
+    top_y = -IN_LANE - 1.31 - SIZES["xcdum"][0] - 2.2
     block.rect("Metal1", filter_x + 1.0, filter_y - 0.43, filter_x + 1.6, top_y)
     for index in range(DECOUPLING_ROWS):
         y = top_y - 10.49 - index * 11.64
@@ -507,9 +508,6 @@ def tia_pair():
     bottom = top_y - DECOUPLING_ROWS * 11.64
     block.wire("Metal4", (vss_x, 0.0), (vss_x, bottom), width=1.0)
     block.wire("Metal4", (vddt_x, 0.0), (vddt_x, bottom + 1.0), width=1.0)
-
-    # bond dummy's bottom plate to vss
-    block.wire("Metal4", tab, (vss_x, tab[1]), width=0.6)
     return block
 
 
@@ -565,7 +563,7 @@ def ctle_pair():
             driver, load = devices[side]
             inner = max if side < 0 else min
             outer = min if side < 0 else max
-            strap = row.strap(driver, letter)
+            strap = row.strap(driver, letter, sign)
             near, far, joined = row.diode(load, letter)
 
             # drains, across the channel at the middle
