@@ -223,8 +223,8 @@ class Row:
         self.block.wire("Metal2", (min(xs) - 0.1, sign * height), (max(xs) + 0.1, sign * height))
         return min(xs), max(xs)
 
-    # gates of one letter on a Metal1 strap beyond the diffusion, on the side
-    # of the centre line given by sign
+    # Gates of one letter on a Metal1 strap beyond the diffusion, on the side
+    # of the centre line given by sign; returns the strap's height and gates.
     def strap(self, name, letter, sign):
         edge = self.edge[name]
         y = sign * (edge + 0.54)
@@ -232,7 +232,7 @@ class Row:
         for x in xs:
             self.pad(x, edge, sign)
         self.block.rect("Metal1", min(xs) - 0.15, y - 0.13, max(xs) + 0.15, y + 0.13)
-        return y
+        return y, xs
 
     # Each gate of a diode-connected device is tied to the drain strip beside
     # it, and the drains are joined on Metal2 over these ties, beyond the
@@ -391,9 +391,9 @@ def tia_pair():
             block.wire("Metal2", ((high if side < 0 else low), sign * N1_BUS), (side * 0.1, sign * N1_BUS))
             end = low if side < 0 else high
             turn = row.beside(first, second)
-            reach = inner(row.gate_xs(second, letter))
-            block.wire("Metal2", (end, sign * N1_BUS), (turn, sign * N1_BUS), (turn, straps[second]), (reach, straps[second]))
-            block.via(reach, straps[second], 1, 2)
+            y, gates = straps[second]
+            block.wire("Metal2", (end, sign * N1_BUS), (turn, sign * N1_BUS), (turn, y), (inner(gates), y))
+            block.via(inner(gates), y, 1, 2)
 
             # second stage, its load and the output stage's gates
             height = row.edge[second] - 0.2
@@ -402,9 +402,9 @@ def tia_pair():
             turn = row.beside(second, diode2)
             block.wire("Metal2", ((low, high)[side > 0], sign * height), (turn, sign * height), (turn, load), (inner(near, far), load))
             turn = row.beside(diode2, third)
-            reach = inner(row.gate_xs(third, letter))
-            block.wire("Metal2", (outer(near, far), load), (turn, load), (turn, straps[third]), (reach, straps[third]))
-            block.via(reach, straps[third], 1, 2)
+            y, gates = straps[third]
+            block.wire("Metal2", (outer(near, far), load), (turn, load), (turn, y), (inner(gates), y))
+            block.via(inner(gates), y, 1, 2)
             x = inner(row.xs(second, "D" + letter))
             block.via(x, sign * height, 2, 3, pads=False)
             block.wire("Metal3", (x, sign * (height - 0.05)), (x, sign * N2_LANE), (0.0, sign * N2_LANE))
@@ -420,10 +420,11 @@ def tia_pair():
             block.wire("Metal5", (x, sign * height), (x, sign * OUT_LANE), (0.0, sign * OUT_LANE))
 
             # input straps over the channel
-            x = inner(row.gate_xs(first, letter))
-            block.via(x, straps[first], 1, 2)
+            y, gates = straps[first]
+            x = inner(gates)
+            block.via(x, y, 1, 2)
             block.via(x, sign * IN_LANE, 2, 3)
-            block.wire("Metal2", (x, straps[first]), (x, sign * IN_LANE))
+            block.wire("Metal2", (x, y), (x, sign * IN_LANE))
             block.wire("Metal3", (x, sign * IN_LANE), (0.0, sign * IN_LANE))
 
         # RF and RF2 stand in the channel with their replicas turned half a
@@ -563,7 +564,7 @@ def ctle_pair():
             driver, load = devices[side]
             inner = max if side < 0 else min
             outer = min if side < 0 else max
-            strap = row.strap(driver, letter, sign)
+            strap, gates = row.strap(driver, letter, sign)
             near, far, joined = row.diode(load, letter)
 
             # drains, across the channel at the middle
@@ -590,7 +591,7 @@ def ctle_pair():
                 ends[name, sign] = (far, sign * y, level)
 
             # input straps over the channel
-            x = inner(row.gate_xs(driver, letter))
+            x = inner(gates)
             block.via(x, strap, 1, 2)
             block.wire("Metal2", (x, strap), (x, sign * C_IN_LANE), (0.0, sign * C_IN_LANE))
 
