@@ -109,8 +109,8 @@ class Block:
     def via(self, x, y, low, high, pads=True):
         for level in range(low, high):
             self.square(VIAS[level - 1], x, y, 0.19)
-        for level in range(max(low, 2), high + 1):
-            if pads:
+        if pads:
+            for level in range(max(low, 2), high + 1):
                 self.square(METALS[level - 1], x, y, 0.38)
         if low == 1:
             self.rect("Metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)
@@ -190,7 +190,7 @@ class Row:
         step = (0.3 + GAP) / 2
         return max(a) + step if max(a) < min(b) else min(a) - step
 
-    def edges(self):
+    def half_height(self):
         return max(self.edge.values())
 
     def xs(self, name, role):
@@ -322,20 +322,14 @@ def mim(block, name, x, y, rise, side, tab=0.5):
 # TIA pair
 # ----------------------------------------------------------------------------
 
-# Rows from the channel outward, on each side of it: name, gate and drain.
-TIA_ROWS = [
-    ("xm1", "in", "n1"),
-    ("xm2", "n1", "n2"),
-    ("xm2d", "n2", "n2"),
-    ("xm3", "n2", "out"),
-    ("xm3d", "out", "out"),
-]
+# Rows from the channel outward, on each side of it, in signal-flow order
+TIA_ROWS = ["xm1", "xm2", "xm2d", "xm3", "xm3d"]
 TIA_NETS = {
-    +1: dict(in_="inm", n1="m1", n2="m2", out="outm", fb="fbm"),
-    -1: dict(in_="inr", n1="r1", n2="r2", out="outr", fb="fbr"),
+    +1: dict(input="inm", first="m1", second="m2", output="outm", feedback="fbm"),
+    -1: dict(input="inr", first="r1", second="r2", output="outr", feedback="fbr"),
 }
 
-# Heights above the centre line of the lines that cross the channel: the
+# Heights above the centre line of the lines that cross the channel. The
 # first-stage drain runs inside the rows, the others above the straps.
 N1_BUS = 1.1
 N2_LANE = 3.6
@@ -363,7 +357,7 @@ NWELL_TOP = 6.3
 
 def tia_pair():
     block = Block("rx_tia_pair")
-    names = [name for name, _, _ in TIA_ROWS]
+    names = TIA_ROWS
 
     # one row on each side of the channel
     rows = {}
@@ -433,7 +427,7 @@ def tia_pair():
         x = -sign * STRIPES["xrfm"]
         far = stripe(block, "xrfm", x, sign * IN_LANE, sign)
         block.via(x, sign * IN_LANE, 1, 3)
-        block.label("Metal1", nets["fb"], x, far)
+        block.label("Metal1", nets["feedback"], x, far)
         x = -sign * STRIPES["xrf2m"]
         far = stripe(block, "xrf2m", x, sign * N2_LANE, sign)
         block.via(x, sign * N2_LANE, 1, 3)
@@ -444,16 +438,15 @@ def tia_pair():
         block.wire("Metal4", (link, drop), (link, sign * N1_BUS))
         block.via(link, sign * N1_BUS, 2, 4)
 
-        block.label("Metal3", nets["in_"], 0.0, sign * IN_LANE)
-        block.label("Metal5", nets["out"], 0.0, sign * OUT_LANE)
-        block.label("Metal2", nets["n1"], 0.0, sign * N1_BUS)
-        block.label("Metal3", nets["n2"], 0.0, sign * N2_LANE)
+        block.label("Metal3", nets["input"], 0.0, sign * IN_LANE)
+        block.label("Metal5", nets["output"], 0.0, sign * OUT_LANE)
+        block.label("Metal2", nets["first"], 0.0, sign * N1_BUS)
+        block.label("Metal3", nets["second"], 0.0, sign * N2_LANE)
 
     cover(block, -COVER, -IN_LANE - 0.61, COVER, IN_LANE + 0.61)
 
     # wells and their ties
     nmos, pmos = rows[-1], rows[+1]
-    height = max(nmos.edge.values())
     inside = (nmos.left - ISOLBOX_MARGIN, NMOS_INNER + ISOLBOX_MARGIN)
     block.place("isolbox", inside[0], -ISOLBOX_TOP, l=inside[1] - inside[0] + 2.1, w=2 * ISOLBOX_TOP + 2.1, cont_ring="O")
     for sign in (+1, -1):
@@ -522,12 +515,12 @@ SINGLE = {
     4: [["DA", "SA"], ["SB", "DB"]] * 4,
 }
 CTLE_NETS = {
-    +1: dict(in_="inm", out="outm", sn="msn", sp="msp", ln="mln", lp="mlp"),
-    -1: dict(in_="inr", out="outr", sn="rsn", sp="rsp", ln="rln", lp="rlp"),
+    +1: dict(input="inm", output="outm"),
+    -1: dict(input="inr", output="outr"),
 }
 
-# The channel is the well spacing alone: NW.b1 1.8 um between isolbox and
-# nwell, and the degeneration resistors stand at the outer ends of the rows.
+# The channel holds only the 2 um between isolbox and nwell, and the
+# degeneration resistors stand at the outer ends of the rows.
 C_ISOLBOX_EDGE = -1.0
 C_NWELL_EDGE = 1.0
 C_NMOS_INNER = C_ISOLBOX_EDGE - 1.05 - ISOLBOX_MARGIN
@@ -538,6 +531,7 @@ C_PTAP = 3.0
 C_ISOLBOX_TOP = 3.8
 C_NTAP = 5.0
 C_NWELL_TOP = 5.8
+C_LANDING = 3.3
 
 
 def ctle_pair():
@@ -576,7 +570,7 @@ def ctle_pair():
             block.wire("Metal2", ((low, high)[side > 0], sign * height), (turn, sign * height), (turn, joined), (inner(near, far), joined))
 
             # sources on stubs to buses above the row, to the row's end
-            edge = row.edges()
+            edge = row.half_height()
             lanes = {load: (edge + 1.0, 3), driver: (edge + 1.8, 4)}
             for name in (driver, load):
                 y, level = lanes[name]
@@ -596,8 +590,8 @@ def ctle_pair():
             block.wire("Metal2", (x, strap), (x, sign * C_IN_LANE), (0.0, sign * C_IN_LANE))
 
         block.wire("Metal2", (0.0, sign * crossing[-1]), (0.0, sign * crossing[+1]))
-        block.label("Metal2", nets["in_"], 0.0, sign * C_IN_LANE)
-        block.label("Metal2", nets["out"], 0.0, sign * crossing[-1])
+        block.label("Metal2", nets["input"], 0.0, sign * C_IN_LANE)
+        block.label("Metal2", nets["output"], 0.0, sign * crossing[-1])
 
     # wells and their ties
     nmos, pmos = rows[-1], rows[+1]
@@ -622,10 +616,10 @@ def ctle_pair():
     for side, rail, outside in ((-1, "vss", inside[0] - 1.05), (+1, "vdd", well[1])):
         driver, load = devices[side]
         near = outside + side * 0.83
-        columns = []
+        heads = {}
         for name, resistor, y in ((load, "xrmln", 0.7), (driver, "xrmn", 2.1)):
             for sign in (+1, -1):
-                columns.append(lying(block, resistor, near, sign * y, side))
+                heads[name] = lying(block, resistor, near, sign * y, side)
                 far, height, level = ends[name, sign]
                 head = sign * (y + 0.2)
                 drop = near - side * (0.6 if name == driver else 0.0)
@@ -634,32 +628,34 @@ def ctle_pair():
                 block.wire("Metal1", (drop, head), (near, head), width=0.3)
         length = SIZES["xrmn"][1]
         cover(block, near + side * (length + 0.89), -2.78, near - side * 0.33, 2.78)
-        for x, y in ((columns[0], 0.7), (columns[-1], 2.1)):
-            block.wire("Metal2", (x, -y - 0.2), (x, y + 0.2))
+
+        # far heads to the rail
+        for name, y in ((load, 0.9), (driver, 2.3)):
+            block.wire("Metal2", (heads[name], -y), (heads[name], y))
             for sign in (+1, -1):
-                block.via(x, sign * (y + 0.2), 1, 2)
-        block.wire("Metal2", (columns[0], 0.0), (columns[-1], 0.0))
+                block.via(heads[name], sign * y, 1, 2)
+        block.wire("Metal2", (heads[load], 0.0), (heads[driver], 0.0))
         row = rows[side]
-        block.wire("Metal5", ((row.strips[0][0], row.strips[-1][0])[side > 0], 0.0), (columns[0], 0.0), width=0.3)
-        block.via(columns[0], 0.0, 2, 5)
-        ends[rail] = columns[-1]
+        block.wire("Metal5", ((row.strips[0][0], row.strips[-1][0])[side > 0], 0.0), (heads[load], 0.0), width=0.3)
+        block.via(heads[load], 0.0, 2, 5)
+        ends[rail] = heads[driver]
 
     # degeneration capacitors above the resistors, replica below
-    size = SIZES["xcmn"][0]
     for sign in (+1, -1):
-        nets = CTLE_NETS[sign]
-        far, height, level = ends["xmn", sign]
+        height = ends["xmn", sign][1]
         drop = inside[0] - 1.05 - 0.83 + 0.6
         x = drop - 3.5
-        block.wire("Metal4", (drop, height), (drop, sign * 3.3), (x, sign * 3.3))
-        tab = mim(block, "xcmn", x, sign * 3.3, sign, -1)
-        block.wire("Metal4", tab, (ends["vss"], tab[1]), (ends["vss"], sign * 2.1))
-        block.via(ends["vss"], sign * 2.1, 2, 4)
+        block.wire("Metal4", (drop, height), (drop, sign * C_LANDING), (x, sign * C_LANDING))
+        tab = mim(block, "xcmn", x, sign * C_LANDING, sign, -1)
+        block.wire("Metal4", tab, (ends["vss"], tab[1]), (ends["vss"], sign * 2.3))
+        block.via(ends["vss"], sign * 2.3, 2, 4)
+
+        # PMOS side: top plate on vdd, bottom plate tapped near the source line
         far, height, level = ends["xmp", sign]
         x = well[1] + 0.83 + 3.0
-        block.wire("Metal4", (ends["vdd"], sign * 2.1), (ends["vdd"], sign * (2.9 + 0.4)), (x, sign * 3.3))
-        block.via(ends["vdd"], sign * 2.1, 2, 4)
-        tab = mim(block, "xcmn", x, sign * 3.3, sign, -1, tab=(0.1 if sign > 0 else 0.9))
+        block.wire("Metal4", (ends["vdd"], sign * 2.3), (ends["vdd"], sign * C_LANDING), (x, sign * C_LANDING))
+        block.via(ends["vdd"], sign * 2.3, 2, 4)
+        tab = mim(block, "xcmn", x, sign * C_LANDING, sign, -1, tab=(0.1 if sign > 0 else 0.9))
         block.wire("Metal4", (far, height), (tab[0], height), tab)
 
     # substrate tie beyond the vss column
