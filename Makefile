@@ -9,7 +9,7 @@ RUNS     := build/signoff/margin_receiver.sim
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps sources prbs plots test signoff pending review kickback layouts snapshots pwell clean
+.PHONY: all deps sources prbs plots test signoff pending review crossed kickback layouts snapshots pwell clean
 
 all: test
 
@@ -103,6 +103,19 @@ review: deps
 	  echo "$$out" | grep '^kick_mv'; \
 	} > doc/review_runs.txt.new
 	mv doc/review_runs.txt.new doc/review_runs.txt
+
+# Crossed corners, outside CI, recorded in doc/crossed_runs.txt
+CROSSED  := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_high sf_cold fs_cold
+CROSSING := ac well_bias dcoc_sweep slicer_resolve
+
+crossed: deps
+	@{ echo "# Written by 'make crossed' from signoff sim runs of the schematic. Do not edit."; \
+	  for corner in $(CROSSED); do for bench in $(CROSSING); do \
+	    signoff sim review/crossed.toml $$bench --corner $$corner --schematic 2>&1 \
+	      | grep -E "^($$bench $$corner|row )" | grep -v "^row .*schematic of"; \
+	  done; done; \
+	} > doc/crossed_runs.txt.new
+	mv doc/crossed_runs.txt.new doc/crossed_runs.txt
 
 kickback: deps
 	-$(SIM) prbs --corner tt

@@ -220,22 +220,28 @@ Each search ran 30 to 80 evaluations and was stopped before it converged,
 so they show the trend and not an optimum. With a resistive CTLE load the
 best point reached 1.98 GHz at ss_cold.
 
-8.2 Why equalization does not pay here
-......................................
+8.2 Why equalization did not pay in these runs
+..............................................
 
 A degenerated CTLE gives its boost 1 + gm·Rs only between its zero and the
-degeneration pole, and only while its load pole lies above both. Its
-gain-bandwidth at ss_cold is 2·gm/(2π·C_L), about 4.6 GHz for a 6 um driver
-into four slicers, 9 fF of wire and its own drains, because a self-biased
-inverter there runs near weak inversion (0.11 mS/um at 44 uA). A 6 dB boost
-with the load pole at twice the degeneration pole leaves the CTLE near -8 dB
-at 100 MHz, so the TIA must give 77 dBOhm, where it reaches only 1.8 GHz.
-The equalized front end then ends near 2.3 GHz, no better than the flat one.
-For the TIA itself, a damped second-order loop (Q near 0.6) has a bandwidth
-of about Q/τ, where τ is the amplifier's dominant time constant. Three
-inverters in the loop put that pole near 4 GHz at ss_cold whatever their
-current, because each inner node is loaded mainly by its own and the next
-stage's capacitance.
+degeneration pole, and only while its load pole lies above both. In the
+runs above the driver sat near weak inversion at ss_cold (0.68 mS for a
+6.3 um NMOS at 44 uA, with 0.96 kOhm in its source), and a 6 dB boost with
+the load pole at twice the degeneration pole left the CTLE near -8 dB at
+100 MHz, so the TIA had to give 77 dBOhm, where it reached only 1.8 GHz.
+A pulse response of the final front end at ss_cold (ideal wells at
+0.35 V) has its main cursor at 20.4 mV for a 10 uA bit, a pre-cursor of
+6.4 mV, a first post-cursor of 9.9 mV and an undershoot of 3.0 mV three
+bits later. A stronger zero (104 to 200 fF, 0.76 to 1.2 kOhm) raised the
+peaking to 2.2 to 3.7 dB and the undershoot with it, and left the
+peak-distortion eye between -9.7 and -1.5 mV, against -4.0 mV without it.
+
+This is not a proof that the row is out of reach. The review of this
+revision (finding X4 in doc/design_review.rst) showed that a self-biased
+6/12 um inverter at ss_cold with both wells at 0.40 V runs at 94 uA and
+reaches about 6.9 GHz into the CTLE's load, so the degenerated driver of
+these runs was a bias choice and not a limit of the process. A pole-zero
+analysis that names the limiting pole and its node has not been done.
 
 8.3 Result
 ..........
@@ -244,7 +250,9 @@ Revision 3 keeps the revision-2 CTLE and TIA sizes, with RF2 lowered to
 3.6 kOhm so that peaking at ss_cold stays near 1.1 dB, and it puts both TIAs
 on a 10 Ohm / 25 pF filtered supply, which took supply rejection under
 mismatch from -16.7 to about -25 dB at ff_cold. The filter costs about
-0.15 GHz at tt. The sign-off figures of this revision are those of the
+0.15 GHz at tt. The CTLE was then doubled in size and RF2 lowered to
+3.2 kOhm, once the preamplified slicer had raised the load on each CTLE
+output to about 28 fF (8.4). The sign-off figures of this revision are those of the
 README and the datasheet. The bandwidth row stays missed at tt and the slow
 corners after three recorded attempts; bit errors at every corner remain
 binding, so the eye must stay open at the slower bandwidth.
@@ -278,4 +286,8 @@ and 10.3) in the points below.
   the slicer's sampling instant from it, and the horizontal eye is measured
   around that instant. The preamplifier places the instant about 60 ps
   ahead of the clock edge, so the clock delay of the PRBS benches was moved
-  by that amount.
+  by that amount. The probe slicer draws from the supply ahead of the
+  lane's ammeter, so the lane's power excludes it.
+- The TIA is no longer damped to Q of 0.6 or less. The front end peaks by
+  up to about 1 dB at the slow corners on the schematic, which is Q near
+  0.95 for a second-order response, and the drawn wiring adds to it.
