@@ -23,18 +23,18 @@ SIZES = {
     "xm3p":  (8.4,  0.13, 2),
     "xm3dn": (4.1,  0.13, 2),
     "xm3dp": (8.2,  0.13, 2),
-    "xrf2m": (0.5,  7.0),
+    "xrf2m": (0.57, 7.0),
     "xrfm":  (0.5,  10.3),
     "xcdum": (4.07, 4.07),
     "xrfil": (20.0, 0.58),
     "xcdec": (1000.0, 2.0, 100),
-    "xmn":   (2.9,  0.13, 2),
-    "xmp":   (5.8,  0.13, 2),
-    "xmln":  (2.6,  0.13, 2),
-    "xmlp":  (15.6, 0.13, 4),
-    "xrmn":  (1.0,  5.64),
-    "xrmln": (1.0,  4.2),
-    "xcmn":  (5.83, 5.83),
+    "xmn":   (5.8,  0.13, 4),
+    "xmp":   (11.6, 0.13, 4),
+    "xmln":  (5.2,  0.13, 4),
+    "xmlp":  (31.2, 0.13, 8),
+    "xrmn":  (1.0,  2.92),
+    "xrmln": (1.0,  2.21),
+    "xcmn":  (8.25, 8.25),
 }
 
 DECOUPLING_ROWS = 4
@@ -341,7 +341,7 @@ ISOLBOX_MARGIN = 0.6
 
 # Channel between the isolbox (left, NMOS) and the nwell (right, PMOS), with
 # RF and RF2 of both TIAs side by side in its middle.
-STRIPES = {"xrfm": 0.45, "xrf2m": 1.35}
+STRIPES = {"xrfm": 0.45, "xrf2m": 1.385}
 COVER = 1.8
 ISOLBOX_EDGE = -(COVER + 0.5)
 NWELL_EDGE = COVER + 0.5
@@ -510,10 +510,7 @@ def tia_pair():
 # ----------------------------------------------------------------------------
 
 # Main and replica have sources of their own, so every finger is an island.
-SINGLE = {
-    2: [["DA", "SA"], ["SB", "DB"]] * 2,
-    4: [["DA", "SA"], ["SB", "DB"]] * 4,
-}
+SINGLE = {count: [["DA", "SA"], ["SB", "DB"]] * count for count in (2, 4, 8)}
 CTLE_NETS = {
     +1: dict(input="inm", output="outm"),
     -1: dict(input="inr", output="outr"),
@@ -652,7 +649,7 @@ def ctle_pair():
 
         # PMOS side: top plate on vdd, bottom plate tapped near the source line
         far, height, level = ends["xmp", sign]
-        x = well[1] + 0.83 + 3.0
+        x = well[1] + 0.83 + 0.085 + SIZES["xcmn"][0] / 2
         block.wire("Metal4", (ends["vdd"], sign * 2.3), (ends["vdd"], sign * C_LANDING), (x, sign * C_LANDING))
         block.via(ends["vdd"], sign * 2.3, 2, 4)
         tab = mim(block, "xcmn", x, sign * C_LANDING, sign, -1, tab=(0.1 if sign > 0 else 0.9))

@@ -34,10 +34,10 @@ xs3    vp   vn   clk3 d3   db3  vdd  vss  rx_slicer
 * as drawn by layout/rx_pairs.py: isolbox w and l are those of its PCell, ring
 * included, and the nwell is the drawn rectangle.
 
-xisot  vpw  vdd  vss  isolbox  w=55.3u l=12.85u     ; TIA pair p-well
-xisoc  vpw  vdd  vss  isolbox  w=19.4u l=10.81u     ; CTLE pair p-well
-xnwt   vnw  vss  ddnwpsub  w=56.3u l=11.25u         ; TIA pair nwell
-xnwc   vnw  vss  ddnwpsub  w=20.1u l=13.29u         ; CTLE pair nwell
+xisot  vpw  vdd  vss  isolbox  w=9.7u  l=32.4u      ; TIA pair p-well
+xisoc  vpw  vdd  vss  isolbox  w=9.7u  l=29.49u     ; CTLE pair p-well
+xnwt   vnw  vss  ddnwpsub  w=12.6u l=29.9u          ; TIA pair nwell
+xnwc   vnw  vss  ddnwpsub  w=11.6u l=38.27u         ; CTLE pair nwell
 
 * ----------------------------------------------------------------------------
 * Wire loads

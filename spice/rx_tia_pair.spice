@@ -33,7 +33,7 @@ xm2n  m2   m1   vss  vpw  sg13_lv_nmos w=6.4u  l=0.13u ng=2
 xm2p  m2   m1   vddt vnw  sg13_lv_pmos w=12.8u l=0.13u ng=2
 xm2dn m2   m2   vss  vpw  sg13_lv_nmos w=2.8u  l=0.13u ng=2  ; gain gm2/gmd near 2 at every corner
 xm2dp m2   m2   vddt vnw  sg13_lv_pmos w=5.6u  l=0.13u ng=2
-xrf2m m1   m2   vss  rppd w=0.5u l=6.15u                    ; 3.2 kOhm, low impedance at m1, damps the loop at ss_cold
+xrf2m m1   m2   vss  rppd w=0.57u l=7.0u                    ; 3.2 kOhm, low impedance at m1, damps the loop at ss_cold
 
 * output stage and diode load
 xm3n  outm m2   vss  vpw  sg13_lv_nmos w=4.2u  l=0.13u ng=2
@@ -55,7 +55,7 @@ xr2n  r2   r1   vss  vpw  sg13_lv_nmos w=6.4u  l=0.13u ng=2
 xr2p  r2   r1   vddt vnw  sg13_lv_pmos w=12.8u l=0.13u ng=2
 xr2dn r2   r2   vss  vpw  sg13_lv_nmos w=2.8u  l=0.13u ng=2
 xr2dp r2   r2   vddt vnw  sg13_lv_pmos w=5.6u  l=0.13u ng=2
-xrf2r r1   r2   vss  rppd w=0.5u l=6.15u
+xrf2r r1   r2   vss  rppd w=0.57u l=7.0u
 
 xr3n  outr r2   vss  vpw  sg13_lv_nmos w=4.2u  l=0.13u ng=2
 xr3p  outr r2   vddt vnw  sg13_lv_pmos w=8.4u  l=0.13u ng=2
