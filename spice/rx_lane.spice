@@ -47,6 +47,8 @@ xwpd   pd   vss  cparasitic c=1.5f                  ; 10 um, bond pad to TIA inp
 xwinr  inr  vss  cparasitic c=1.5f                  ; 10 um, sink copy to replica input, as main
 xwoutm outm vss  cparasitic c=1.5f                  ; 10 um, TIA to CTLE
 xwoutr outr vss  cparasitic c=1.5f                  ; 10 um
+xwfbm  fbm  vss  cparasitic c=0.75f                 ; 5 um, RF return
+xwfbr  outr vss  cparasitic c=0.75f                 ; 5 um, replica RF return, as main
 xwvp   vp   vss  cparasitic c=9f                    ; 60 um trunk to four slicers and the sense filter
 xwvn   vn   vss  cparasitic c=9f                    ; 60 um
 xwsink sink vss  cparasitic c=1.5f                  ; 10 um, sink drain to TIA input

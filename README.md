@@ -67,6 +67,7 @@ The project needs these tools, which the machine image provides:
 | ngspice 45 | every simulation, one thread a run |
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | device models (PSP, r3_cmc) |
 | Python 3 with numpy, scipy, matplotlib and pytest | measurements, plots and their tests, pinned in requirements.txt |
+| KLayout 0.30 with the kit's PCells (SG13_dev) | draws the TIA and CTLE pairs and the p-well test cell, and their PNG snapshots |
 | GNU make, patch, rsync | the targets below, planted faults, the copy of the locked limits |
 
 signoff judges every row of the specification from the benches in bench/.
@@ -79,12 +80,16 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make prbs` | installs the Python packages, runs the PRBS7 lane transient at tt, prints errors, eye and power, and writes doc/eye_tt.png |
-| `make test` | installs the Python packages, runs the tests in tests/, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make test` | installs the Python packages, runs the tests in tests/, draws the layouts, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
-Other targets are `make plots` (doc/ac_corners.png), `make review` (the
-design-review runs, recorded in doc/review_runs.txt), `make kickback` (the
-slicer kickback at tt) and `make sources` (regenerates the PRBS source files
-from measure/prbs_source.py). A single bench at a single corner runs with
+Other targets are `make layouts` (build/gds/ from layout/), `make
+snapshots` (doc/layout_rx_tia_pair.png and doc/layout_rx_ctle_pair.png),
+`make pwell` (the p-well test cell through DRC and LVS), `make plots`
+(doc/ac_corners.png), `make review` (the design-review runs, recorded in
+doc/review_runs.txt), `make crossed` (each block's shortest bench at
+corners that cross the locked ones, recorded in doc/crossed_runs.txt),
+`make kickback` (the slicer kickback at tt) and `make sources` (regenerates
+the PRBS and probe source files from measure/prbs_source.py). A single bench at a single corner runs with
 `signoff sim signoff/margin_receiver.toml BENCH --corner tt`.
 
 ## 4 Repository
@@ -92,11 +97,13 @@ from measure/prbs_source.py). A single bench at a single corner runs with
 | Folder | Holds |
 |---|---|
 | spice/ | one leaf block a file, and rx_lane.spice, the top level with wire loads |
+| layout/ | the klayout.db scripts of the drawn pairs and the p-well test cell, and the snapshot script |
 | bench/ | ngspice decks and the include files they share |
 | measure/ | PRBS source generator, PRBS post measurement, kickback analysis, plots |
-| signoff/ | configuration, copied locked limits, pending list |
+| signoff/ | configurations (lane models, drawn TIA pair, drawn CTLE pair, p-well test cell), copied locked limits, pending list |
+| review/ | the crossed corners, a configuration outside CI |
 | tests/ | pytest tests, cases/ for own inputs, faults/ for planted fault patches |
 | doc/ | datasheet, design review, plan revision, design-failure notes, plots |
 
-The locked limits in signoff/margin_receiver.limits.toml are a copy of the
-project's lock and are never edited here.
+The locked limits in signoff/*.limits.toml are a copy of the project's lock
+and are never edited here.
