@@ -4,18 +4,21 @@ Design review
 1 Scope
 -------
 
-The plan of the lane was reviewed three times, each time by a reviewer who
+The plan of the lane was reviewed five times, each time by a reviewer who
 had no part in it and read only the specification and the plan. The first
 review (findings R1 to R8) covered the original plan. The second (S1 and S2)
 covered the plan again after the first fixes. The third (V1 to V7) covered
 revision 1 of the front end, after the first transistor runs had changed the
-architecture (doc/plan_revision.rst). Every finding keeps a run or test that
-shows it, and the runs named "make review" are recorded in
-doc/review_runs.txt.
+architecture (doc/plan_revision.rst). The fourth (W1 to W5) covered
+revision 3, the adaptive well bias and equalization, before it was built.
+The fifth (X1 to X7) covered revision 3 as built (doc/plan_revision.rst,
+section 8), and it was run after the design work, not before it. Every
+finding keeps a run or test that shows it, and the runs named "make review"
+are recorded in doc/review_runs.txt.
 
-All figures below are schematic runs with estimated wire loads, from
-`signoff run signoff/margin_receiver.toml` on commit 55dca75 and from
-`make review`. No layout exists yet.
+Figures of R1 to V7 are schematic runs from `signoff run
+signoff/margin_receiver.toml` on commit 55dca75 and from `make review`,
+unless a row names a later run. Figures of W1 to X7 name their run.
 
 2 Findings
 ----------
@@ -195,4 +198,120 @@ finding still fails and stands in signoff/pending.
      - The clocks are held by DC sources during start-up, and the 40 us run
        takes about 2 s.
      - startup
+     - fixed
+   * - W1
+     - serious
+     - A loop that holds the ss_cold current with the nwell alone rests at
+       its rail at ss_hot, and both slow corners stay near 3.2 GHz.
+     - Both wells are biased, the p-well in the kit's isolbox. The loop
+       holds a replica inverter against a constant-gm reference and
+       regulates at tt near 0.15 V. The slow corners rest at the clamp,
+       0.355 V, and ff_cold at zero. The bandwidth on the schematic is
+       2.78 GHz at tt, 2.32 at ss_hot, 2.05 at ss_cold and 3.40 at ff_cold
+       (ac with --schematic).
+     - well_bias and ac at every corner
+     - open (bandwidth)
+   * - W2
+     - serious
+     - A 1/2 um replica gives 49 mV of well-bias sigma, and a loop at its
+       range limit saturates on any supply droop.
+     - A 6 um replica in four separate instances. The well bias at tt has a
+       sigma of 25 mV over 20 samples (0.107 to 0.202 V), and the loop's
+       phase margin stays between 52.9 and 63.0 deg over those samples.
+     - well_bias and well_loop with 20 samples at tt
+     - fixed
+   * - W3
+     - serious
+     - During the supply ramp the loop saturates, and only its output limit
+       holds the wells, at up to 0.8 V of forward bias.
+     - The drivers can only short resistor dividers, so no state of the
+       loop biases a well by more than 0.315 vdd. The wells are held at
+       their rails until the supply and the reference are good and then
+       released at about 0.25 V/us. The peak forward bias during start-up
+       is 0.356 V and the peak well current 0.75 uA, and the well bias
+       settles 1.0 to 1.4 us before the slicer input.
+     - startup at every corner, rows startup_well_bias_peak,
+       startup_well_current_peak and startup_well_first
+     - fixed
+   * - W4
+     - serious
+     - Slicers in a p-well at +0.4 V lose their tail boost.
+     - Every slicer NMOS is on the substrate at vss and every PMOS in an
+       nwell at vdd.
+     - slicer_resolve at every corner
+     - fixed
+   * - W5
+     - serious
+     - Magic gives an isolated p-well its own net but no isolbox device and
+       almost no well capacitance.
+     - The p-well test cell passes DRC and LVS with its body on its own net
+       (signoff/pwell_test.toml), and its extraction holds 1 fF against the
+       isolbox model's 30 fF. The drawn pairs keep the isolbox out, and
+       rx_lane.spice adds the kit's isolbox and deep-nwell devices, sized
+       from the drawn wells.
+     - signoff run of signoff/pwell_test.toml, rx_tia_pair.toml and
+       rx_ctle_pair.toml (DRC and LVS)
+     - fixed
+   * - X1
+     - fatal
+     - The slicer's static preamplifier adds a pole after vp and vn, where
+       the bandwidth and eye are measured. With its 60 ps delay, a
+       second-order fit of the front end loses 9 to 11 mV of worst-case
+       eye at ss_cold and closes it.
+     - Not fixed. The bit errors are counted at the slicer outputs, so
+       they include the pole. The PRBS runs make errors at ss_hot and
+       ss_cold (signoff/pending), and the model must carry the pole.
+     - prbs at every corner; the model's fit
+     - open
+   * - X2
+     - serious
+     - At ss_cold and a 0.60 V common mode the preamplifier's gain falls
+       below 2, and the latch does not resolve 5 mV in time.
+     - Not fixed. slicer_resolve at ss_cold finds no decision at 0.60 V
+       within the record. Moving the preamplifier pair into the biased
+       p-well or raising the CTLE common mode are the remedies named.
+     - slicer_resolve at ss_cold
+     - open
+   * - X3
+     - serious
+     - The slicer offset sigma of 7.5 mV is large against eyes of a few
+       millivolts, and no binding row sees it.
+     - Not fixed. The offset sigma is reported by the slicer_offset row
+       (7.5 mV at tt). The model's bathtub with drawn slicer offsets will
+       show the cost.
+     - slicer_offset with 20 samples; the model's curves
+     - open
+   * - X4
+     - serious
+     - The analysis of section 8.2 did not show the bandwidth row out of
+       reach: a self-biased 6/12 um inverter at ss_cold with both wells at
+       0.40 V reaches about 6.9 GHz into the CTLE load, so the degenerated
+       driver was a bias choice.
+     - Section 8.2 now says that it is no proof and names the missing
+       pole-zero analysis.
+     - a .pz run of the TIA loop and an ac run of the CTLE at ss_cold
+     - open
+   * - X5
+     - minor
+     - The clamp follows vdd and rests at 0.355 V at 1.14 V, and the
+       replica runs on vdd while the TIAs run on the filtered vddt.
+     - Not fixed. A clamp that does not follow vdd and a replica on vddt
+       are the remedies named.
+     - well_bias at every corner
+     - open
+   * - X6
+     - minor
+     - The TIA is no longer damped to Q of 0.6, and the drawn wiring takes
+       the rest of the peaking margin.
+     - Section 8.4 lists the departure. On the drawn TIA pair the peaking
+       reaches 1.94 dB at ss_hot (own row of rx_tia_pair.toml).
+     - ac in rx_tia_pair.toml and rx_ctle_pair.toml at every corner
+     - open
+   * - X7
+     - minor
+     - A probe slicer inside the PRBS run would add its current to the
+       lane's power.
+     - The probe slicer draws from the supply ahead of the lane's ammeter,
+       so the power row excludes it.
+     - prbs (power_mw)
      - fixed
