@@ -60,9 +60,10 @@ finding still fails and stands in signoff/pending.
      - A degenerated inverter that drives only gates has about 20 dB of gain
        and no boost.
      - Each CTLE drives a diode-connected inverter, degenerated like the
-       driver, so its gain is -3.7 dB at every corner. Its boost is below
-       1.4 dB, not the planned 6 to 8 dB, because the load's pole sits near
-       the zero.
+       driver, so its gain is -3.4 to -3.5 dB at every corner. Its boost
+       is 0.3 to 0.9 dB (ctle_ac, schematic), not the planned 6 to 8 dB; the equalizing variants of
+       revision 3 did not open the slow corners' eye
+       (doc/plan_revision.rst, 8.1 and 8.2).
      - ctle_ac at every corner, including the output common mode for a
        50 mV input step
      - open (boost)
@@ -90,13 +91,14 @@ finding still fails and stands in signoff/pending.
      - serious
      - A minimum-length StrongARM at ss_cold has too little current to
        resolve 5 mV in time over the common-mode window.
-     - A static preamplifier with a 2.24 um^2 pair sits in front of a
+     - A static preamplifier with a 0.6 um^2 pair sits in front of a
        StrongARM whose tail is pushed about 0.4 V below ground and held
-       at ground during precharge. The offset sigma is 4.3 mV at tt and
-       4.2 mV at ss_cold over 20 samples. 5 mV resolves in 128 to 131 ps
-       at ff_cold, 142 to 151 ps at tt, 175 to 182 ps at ss_cold and 199
-       to 219 ps at ss_hot, against 150 ps. The input capacitance is 22 fF
-       per input.
+       at ground during precharge. 5 mV resolves in 130 to 132 ps at
+       ff_cold, 144 to 147 ps at tt and 204 to 210 ps at ss_hot, and not
+       within the record at ss_cold and 0.60 V (X2). The offset sigma is
+       7.5 mV at tt over 20 samples and the input capacitance 6.7 fF per
+       input. A 2.24 um^2 pair gave 4.3 mV but 22 fF per input, which
+       closed the lane's eye at tt (doc/plan_revision.rst, 8.4).
      - slicer_resolve at every corner, slicer_offset with 20 samples at tt
        and ss_cold
      - open
@@ -135,10 +137,11 @@ finding still fails and stands in signoff/pending.
      - serious
      - Supply rejection under mismatch was run only at tt, where the dummy
        error is zero, while ss and ff add both terms.
-     - Own row supply_rejection_mismatch_corners: 20 samples at each
-       corner. The worst is -16.5 dB at ff_cold, and -18.1 dB at tt.
+     - The locked row now runs 20 samples at each corner. With both TIAs
+       on the filtered supply of revision 3 the worst sample is -24.1 dB
+       (tt, sample 4); it was -16.5 dB at ff_cold before.
      - psrr with 20 samples at every corner
-     - open
+     - fixed
    * - V1
      - fatal
      - Revision 1 had 0.75 GHz at ss_cold, where a single bit reaches 45% of
