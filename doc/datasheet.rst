@@ -10,13 +10,16 @@ drives a multi-stage inverter TIA. An inverter CTLE follows, and a replica
 TIA and CTLE give the reference, so the four StrongARM slicers see main minus
 replica and supply ripple arrives as common mode. A DC-cancellation loop sinks
 the mean photocurrent at the main TIA input. The slicers sample on four 2 GHz
-phases and hold their decisions for a clock period.
+phases and hold their decisions for a clock period. An adaptive well bias
+forward biases the nwell and the isolated p-well of the TIA and CTLE pairs
+at the slow corners, and both TIAs run from an RC-filtered supply.
 
-Every figure in this datasheet is marked schematic, extracted or model. At
-this stage all of them are schematic: ngspice 45 on the hand-written
-netlists in spice/ with estimated wire loads, from the run named with each
-table. No layout has been drawn and no model has been built. Noise is
-small-signal .noise only, because ngspice has no periodic noise analysis.
+Every figure in this datasheet is marked schematic, extracted or model.
+Schematic figures are ngspice 45 on the hand-written netlists in spice/ with
+estimated wire loads; extracted figures simulate the C-only extraction of
+the drawn TIA or CTLE pair with the other blocks as schematics. No model has
+been built. Noise is small-signal .noise only, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
 
 2 Ports
 -------
@@ -37,24 +40,35 @@ vss        ground     0 V                        also the return of the photodio
 --------
 
 The leaf blocks are listed in the next table, with their supply current at
-tt. The analog blocks' currents come from one operating point of the lane's
-blocks on separate supplies (plain ngspice), the slicer's from the
-slicer_resolve bench with its clock running at 2 GHz.
+tt. The TIA and DC-loop currents come from one operating point of the lane's
+blocks on separate supplies (plain ngspice, revision 2, not run again), the
+CTLE's is revision 2's 0.16 mA scaled by its doubled sizes (not run), and
+the slicer's and the well bias's come from the slicer_resolve and well_bias
+benches (schematic).
 
-============  ============================================================  ===========
-Block         Contents                                                      Current, tt
-============  ============================================================  ===========
-rx_tia_pair   two TIAs: input inverter, middle inverter with RF2 and a      1.34 mA
-              diode-inverter load, output inverter with a diode-inverter
-              load and RF of 5.36 kOhm, and the replica's 25.5 fF dummy
-rx_ctle_pair  two CTLEs: rppd and cap_cmim degenerated inverter into a      0.16 mA
-              rppd-degenerated diode-connected inverter
-rx_dcoc       rhigh and cap_cmim low-pass, folded NMOS-input error          3 uA
-              amplifier on 2 pF, degenerated NMOS sink and its copy, bias
-rx_slicer     cascoded preamplifier, StrongARM with a boosted tail held     0.64 mA
-              at ground in precharge, series precharge ended by the clock   each, 2 GHz
-              pin, SR latch driven from the latch nodes
-============  ============================================================  ===========
+=============  ===========================================================  ===========
+Block          Contents                                                     Current, tt
+=============  ===========================================================  ===========
+rx_tia_pair    two TIAs on a 10 Ohm / 25 pF filtered supply: input          1.34 mA
+               inverter, middle inverter with RF2 of 3.2 kOhm and a         (rev. 2)
+               diode-inverter load, output inverter with a diode-inverter
+               load, RF of 5.36 kOhm, and the replica's 25.5 fF dummy
+rx_ctle_pair   two CTLEs: rppd and cap_cmim degenerated inverter (5.8 um    0.32 mA
+               NMOS, 0.76 kOhm, 104 fF) into an rppd-degenerated            (scaled,
+               diode-connected inverter                                     not run)
+rx_dcoc        rhigh and cap_cmim low-pass, folded NMOS-input error         3 uA
+               amplifier on 2 pF, degenerated NMOS sink and its copy, bias
+rx_slicer      cascoded preamplifier (2.4/0.25 um pair), StrongARM with a   0.64 mA
+               boosted tail held at ground in precharge, series precharge   each, 2 GHz
+               ended by the clock pin, SR latch driven from the latch nodes
+rx_well_bias   replica inverter against a constant-gm reference, error     146 uA
+               amplifier, divider clamp at 0.315 vdd, hold and soft start,
+               3 pF decoupling on each well
+=============  ===========================================================  ===========
+
+The TIA and CTLE pairs are drawn by layout/rx_pairs.py, main and replica
+interleaved finger by finger, and pass DRC and LVS
+(doc/layout_rx_tia_pair.png, doc/layout_rx_ctle_pair.png).
 
 4 Performance
 -------------
@@ -62,7 +76,8 @@ rx_slicer     cascoded preamplifier, StrongARM with a boosted tail held     0.64
 Every row of the specification is listed in the README's results table,
 with its worst value over the four corners tt (1.2 V, 27 C), ss_hot (1.14 V,
 85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C) and whether it is
-met. All those figures are schematic, from the run that the README names.
+met. Those figures are schematic or extracted as the table says, from the
+runs that the README names.
 
 The benches also print figures that no row judges. The next table holds
 those at tt, from `signoff sim` of each named bench on the schematic.
@@ -70,32 +85,47 @@ those at tt, from `signoff sim` of each named bench on the schematic.
 ================================  ==========  =========================
 Figure                            Value       Bench
 ================================  ==========  =========================
-TIA loop gain at dc               17.1 dB     tia_loop
-TIA loop crossover                1.32 GHz    tia_loop
-DC-loop crossover                 0.26 MHz    dc_loop
+TIA loop gain at dc               16.4 dB     tia_loop
+TIA loop crossover                1.27 GHz    tia_loop
+DC-loop crossover                 0.27 MHz    dc_loop
 Sink current, loop settled        19.9 uA     offset
-Slicer common mode                0.656 V     offset
-CTLE gain at 100 MHz              -3.7 dB     ctle_ac
-Output-stage gain-bandwidth       6.6 GHz     stage_gbw
-Slicer input capacitance          22.5 fF     slicer_offset
-Slicer sampling delay, source     -195 ps     slicer_aperture
-Slicer clock power, one pin       297 uW      slicer_resolve
+Slicer common mode                0.665 V     offset
+CTLE gain at 100 MHz              -3.5 dB     ctle_ac
+CTLE boost                        0.7 dB      ctle_ac
+Output-stage gain-bandwidth       4.3 GHz     stage_gbw
+Forward well bias                 0.146 V     well_bias
+Slicer input capacitance          6.7 fF      slicer_offset
+Slicer sampling delay, source     -104 ps     slicer_aperture
+Slicer sampling delay, in lane    -58 ps      prbs (probe slicer)
 ================================  ==========  =========================
+
+The slicer_aperture figure is the step time at the 2 kOhm source, so it
+holds the source's time constant; the probe slicer of the PRBS run reads the
+step at the slicer's own input.
 
 5 Verification status
 ---------------------
 
-The following were run: every lane bench at the four corners, 20 mismatch
-samples of the offset bench at tt and of the supply-rejection bench at every
-corner, the PRBS run at 8 Gb/s at every corner and at 10 Gb/s at tt, and
-the design-review runs of doc/review_runs.txt.
+The following were run: `signoff run` on signoff/margin_receiver.toml
+(every lane bench at the four corners on the schematic, 20 mismatch samples
+of the offset and supply-rejection benches at every corner, the PRBS run at
+8 Gb/s at every corner and at 10 Gb/s at tt), on signoff/rx_tia_pair.toml
+and signoff/rx_ctle_pair.toml (DRC, LVS, and the ac, noise and psrr benches
+on each drawn pair's extraction at the four corners), on
+signoff/pwell_test.toml, the crossed corners of doc/crossed_runs.txt, and
+the design-review runs of doc/review_runs.txt, which were last recorded
+before revision 3.
 
 Junction areas and perimeters of every MOS come from the kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the
 finger count ng when as and ad are left at zero. An operating-point dump
-showed as = 0.68 pm^2 and ps = 5.36 um for an NMOS of w = 2 um and ng = 2.
+showed as = 0.68 pm^2 and ps = 5.36 um for an NMOS of w = 2 um and ng = 2,
+and a forward-biased body conducts in simulation (0.75 uA peak into both
+wells during start-up, startup bench).
 
-The following were not run or are not built: the layout and its extraction,
-so no figure is extracted; the real-number model, so no model figure exists
-and the model agreement row is open; periodic noise of the clocked slicers.
-The unmet rows stand in signoff/pending with their best figures.
+The following were not run or are not built: the lane benches on the
+extracted pairs (with both pairs drawn, the tt PRBS run made 29 errors with
+a 7 mV eye, see signoff/pending); the real-number model, so no model figure
+exists and the model agreement row is open; the lane kickback run with the
+preamplified slicer; periodic noise of the clocked slicers. The unmet rows
+stand in signoff/pending with their best figures.
