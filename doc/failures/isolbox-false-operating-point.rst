@@ -12,3 +12,7 @@ The first cut tied the p-well to ground through 300 Ohm and happened to
 converge. A nodeset or reltol=1e-4 gives the true point. The well_bias bench
 prints the smaller of the two biases as well, and its row fails below
 -10 mV, so a false point cannot pass unseen.
+
+The offset bench met the same false point in mismatch sample 4 at ss_cold,
+where the operating point failed outright ("timestep too small"). The bench
+now runs at reltol=1e-4, which gives 1.2 mV for that sample.
