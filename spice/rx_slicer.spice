@@ -24,7 +24,7 @@ xcasup   vdd      vcascode vss      rhigh w=0.5u l=9.2u
 xcasdn   vcascode vss      vss      rhigh w=0.5u l=35u
 
 * loads
-xloadn   vdd      ampn     vss      rppd w=0.5u l=6.75u                     ; about 3.6 kOhm, 2.6 to 3.4 GHz with the latch pair on
+xloadn   vdd      ampn     vss      rppd w=0.5u l=6.75u                     ; about 3.6 kOhm, 3.5 to 4.5 GHz with the latch pair on
 xloadp   vdd      ampp     vss      rppd w=0.5u l=6.75u
 
 * ----------------------------------------------------------------------------
@@ -70,8 +70,8 @@ xtail    tail     clk      tailcap  vss  sg13_lv_nmos w=3u   l=0.13u ng=2
 xtailhld tail     clkb     vss      vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * input pair
-xinp     drainp   ampp     tail     vss  sg13_lv_nmos w=2.4u l=0.35u ng=2
-xinn     drainn   ampn     tail     vss  sg13_lv_nmos w=2.4u l=0.35u ng=2
+xinp     drainp   ampp     tail     vss  sg13_lv_nmos w=2.4u l=0.13u ng=2   ; short, its gate is most of the preamplifier's load
+xinn     drainn   ampn     tail     vss  sg13_lv_nmos w=2.4u l=0.13u ng=2
 
 * latch
 xlatnp   setb     resetb   drainp   vss  sg13_lv_nmos w=1.2u l=0.13u ng=1
