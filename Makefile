@@ -29,11 +29,11 @@ sources:
 # Main run: PRBS7 at 8 Gb/s, typical corner
 # ----------------------------------------------------------------------------
 
-prbs: deps
+prbs: deps layouts
 	$(SIM) prbs --corner tt
 	$(PYTHON) measure/eye_plot.py $(RUNS).prbs/spec/prbs/tt/prbs.txt doc/eye_tt.png
 
-plots: deps
+plots: deps layouts
 	-$(SIM) ac
 	$(PYTHON) measure/ac_plot.py doc/ac_corners.png \
 	  $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(RUNS).ac/spec/ac/$(corner)/ac.txt)
@@ -90,8 +90,8 @@ REVIEW_RUNS := stage_gbw:tt stage_gbw:ss_hot stage_gbw:ff_cold \
 
 # A missed row exits 1 and is recorded like any other figure. A run that
 # printed no figure, or a measure that found nothing, stops the target.
-review: deps
-	@{ echo "# Written by 'make review' from signoff sim runs of the schematic. Do not edit."; \
+review: deps layouts
+	@{ echo "# Written by 'make review' from signoff sim runs, drawn pairs extracted. Do not edit."; \
 	  for run in $(REVIEW_RUNS); do \
 	    bench=$${run%%:*}; corner=$${run##*:}; \
 	    out=$$($(SIM) $$bench --corner $$corner 2>&1); status=$$?; \
@@ -108,16 +108,16 @@ review: deps
 CROSSED  := ff_hot_low ss_cold_bcs ff_cold_wcs ss_hot_high sf_cold fs_cold
 CROSSING := ac well_bias dcoc_sweep slicer_resolve
 
-crossed: deps
-	@{ echo "# Written by 'make crossed' from signoff sim runs of the schematic. Do not edit."; \
+crossed: deps layouts
+	@{ echo "# Written by 'make crossed' from signoff sim runs, drawn pairs extracted. Do not edit."; \
 	  for corner in $(CROSSED); do for bench in $(CROSSING); do \
-	    signoff sim review/crossed.toml $$bench --corner $$corner --schematic 2>&1 \
+	    signoff sim review/crossed.toml $$bench --corner $$corner 2>&1 \
 	      | grep -E "^($$bench $$corner|row )" | grep -v "^row .*schematic of"; \
 	  done; done; \
 	} > doc/crossed_runs.txt.new
 	mv doc/crossed_runs.txt.new doc/crossed_runs.txt
 
-kickback: deps
+kickback: deps layouts
 	-$(SIM) prbs --corner tt
 	-$(SIM) prbs_held --corner tt
 	$(PYTHON) measure/kickback.py $(RUNS).prbs/spec/prbs/tt/prbs.txt $(RUNS).prbs_held/spec/prbs_held/tt/prbs.txt

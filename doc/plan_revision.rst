@@ -291,3 +291,97 @@ and 10.3) in the points below.
 - The TIA is no longer damped to Q of 0.6 or less. The front end peaks by
   up to about 1 dB at the slow corners on the schematic, which is Q near
   0.95 for a second-order response, and the drawn wiring adds to it.
+
+8.5 Limit of the TIA loop
+.........................
+
+The loop gain of the main TIA (tia_loop, Tian's injection at the far end of
+RF) and the lane's bandwidth were run on the revision-3 schematic at the
+four corners. The closed-loop bandwidth is 2.2 times the loop's crossover
+at every corner, because the loop's margin is nearly the same everywhere.
+
+=======  =============  ==========  ============  =========
+Corner   Loop gain, dc  Crossover   Phase margin  Bandwidth
+=======  =============  ==========  ============  =========
+tt       16.4 dB        1.27 GHz    66.3 deg      2.78 GHz
+ss_hot   15.2 dB        1.06 GHz    66.5 deg      2.32 GHz
+ss_cold  13.9 dB        0.93 GHz    67.4 deg      2.05 GHz
+ff_cold  18.0 dB        1.56 GHz    66.6 deg      3.40 GHz
+=======  =============  ==========  ============  =========
+
+At the same damping, 3.5 GHz needs a crossover near 1.6 GHz, which only the
+fast devices at 0 C reach. At ss_cold the crossover must rise by 1.7 times
+at a dc loop gain of only 5. The inner stages give that gain at ratios of
+like devices, so their poles and the gain move together, and the input node
+carries most of the delay. With 5 fF added to one node at a time at
+ss_cold, the bandwidth fell by 72 MHz at the TIA input, 15 MHz at m1,
+14 MHz at the TIA output, 2 MHz at m2 and 36 MHz with 5 fF on each CTLE
+output. For a second-order response the first figure puts about 71 fF on
+the input node, of which 27 fF are photodiode, bond and wire and the rest
+the input inverter's gate and Miller capacitance. A smaller input inverter
+takes loop gain in proportion and gains nothing. Forward well bias beyond
+the limit of 0.4 V was tried as a bound, with ideal well sources: 0.40 V
+gave 2.15 GHz and 0.45 V 2.26 GHz at ss_cold. These node and well runs were
+made with scratch decks outside the repository on the schematic, so they
+are design figures.
+
+The row is therefore held by the speed of the inverters at ss_cold, as
+section 10.1 of the plan expected: the three-stage amplifier would have to
+run 1.7 times faster at its slow corner than it does with both wells forward
+biased to the clamp. No sizing of this topology found in revisions 1 to 3
+comes near that, and the row stays missed with its best figure.
+
+9 Revision 4: the drawn pairs in the lane
+-----------------------------------------
+
+Revision 4 puts the drawn TIA and CTLE pairs into every lane bench, from
+their C-only extraction, and it is the fourth recorded attempt on the
+bandwidth and bit-error rows.
+
+9.1 Wiring and the TIA loop
+...........................
+
+With both pairs drawn, the tt PRBS run of revision 3 made 29 errors
+(doc/failures/lane-drawn-pairs-eye.rst). The extraction puts 10 to 12 fF on
+each TIA inner node and 10.8 fF on each CTLE output. Pulse responses of the
+lane at tt with these loads lumped onto the schematic, taken off one node
+at a time, showed that m1, m2 and the TIA outputs each cost 4 to 5 mV of
+worst-case eye, while the CTLE outputs and the CTLE's inner nodes cost about
+1 mV. The wiring lowers the loop's inner poles, and the loop rang.
+
+The loop now has a feedback capacitor CF across each RF, a cap_cmim of
+1.36 by 3.0 um (about 6 fF) drawn over its own RF. It sets a zero in the
+feedback factor near 5 GHz, which restores the margin that the wiring took,
+and it removes the peaking at the cost of bandwidth. The next table holds
+the sweep of CF on the schematic with the extracted wiring lumped onto
+each node. Eye is the worst-case (peak-distortion) eye of a 20 uA pulse at
+the best phase, at vp and vn and at the slicer preamplifier's output.
+
+===========  ======================  ======================  ======================  ======================
+CF           tt                      ss_hot                  ss_cold                 ff_cold
+===========  ======================  ======================  ======================  ======================
+none         2.56 GHz, 5.8 / 4.7     2.11 GHz, -10.6 / -15.1 1.86 GHz, -15.4 / -23.3 3.18 GHz, 28.1 / 46.2
+3 fF         2.40 GHz, 11.2 / 13.4   1.99 GHz, -1.4 / -5.8   1.77 GHz, -10.2 / -18.1 2.93 GHz, 27.4 / 45.2
+6 fF         2.17 GHz, 14.4 / 18.7   1.82 GHz, 2.1 / -3.9    1.66 GHz, -7.8 / -14.2  2.61 GHz, 26.6 / 44.7
+10 fF        1.80 GHz, 13.5 / 13.3   1.53 GHz, 2.8 / -3.7    1.45 GHz, -4.8 / -10.5  2.11 GHz, 23.0 / 35.2
+===========  ======================  ======================  ======================  ======================
+
+Each cell gives the bandwidth and the eye at vp and vn and at the
+preamplifier output, in mV. The peaking falls from 1.0 to 1.5 dB without CF
+to 0.6 dB or less with 3 fF and none with 6 fF. These are scratch runs
+outside the repository.
+
+A stronger CTLE zero on top of CF (cap_cmim of 11 um, and 0.91 kOhm in the
+sources) brought the peaking back to 0.7 to 1.2 dB and took 1 to 6 mV of
+eye. A bounded random search over the CTLE's driver, degeneration, zero and
+load, with and without CF, found no point that opened ss_hot or ss_cold.
+The searches ran 5 to 16 evaluations each and were stopped before they
+converged, so they show the trend and not an optimum.
+
+9.2 Slicer preamplifier pole
+............................
+
+The latch input pair was the larger part of the preamplifier's load. At
+0.13 um instead of 0.35 um it raises the preamplifier's pole from 2.6 to
+2.9 GHz to 3.5 to 4.5 GHz over the corners, and the latch then resolves
+5 mV at ss_cold and 0.60 V, where it gave no decision before.

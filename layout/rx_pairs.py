@@ -26,6 +26,7 @@ SIZES = {
     "xrf2m": (0.57, 7.0),
     "xrfm":  (0.5,  10.3),
     "xcdum": (4.07, 4.07),
+    "xcfm":  (1.36, 3.0),
     "xrfil": (20.0, 0.58),
     "xcdec": (1000.0, 2.0, 100),
     "xmn":   (5.8,  0.13, 4),
@@ -336,6 +337,9 @@ N2_LANE = 3.6
 OUT_LANE = 4.8
 IN_LANE = 6.5
 
+# Feedback capacitor over RF, between the centre line and the output lane
+CF_LOW = 0.8
+
 # NMOS diffusion inside the isolbox, nBuLay enclosure 1.24 um
 ISOLBOX_MARGIN = 0.6
 
@@ -428,6 +432,19 @@ def tia_pair():
         far = stripe(block, "xrfm", x, sign * IN_LANE, sign)
         block.via(x, sign * IN_LANE, 1, 3)
         block.label("Metal1", nets["feedback"], x, far)
+
+        # CF lies over its own RF. The top plate lands on the input beside
+        # RF's head, and the bottom plate drops on Metal4 to RF's far end.
+        width, length = SIZES["xcfm"]
+        low = CF_LOW if sign > 0 else -CF_LOW - length
+        block.place("cmim", x - width / 2, low, w=width, l=length)
+        block.rect("TopMetal1", x - 0.82, sign * (CF_LOW + 0.2), x + 0.82, sign * (IN_LANE + 0.82))
+        block.square("TopVia1", x, sign * IN_LANE, 0.42)
+        block.square("Metal5", x, sign * IN_LANE, 0.62)
+        block.via(x, sign * IN_LANE, 3, 5)
+        block.via(x, sign * (CF_LOW - 0.3), 4, 5)
+        block.wire("Metal4", (x, sign * (CF_LOW - 0.3)), (x, far))
+        block.via(x, far, 1, 4)
         x = -sign * STRIPES["xrf2m"]
         far = stripe(block, "xrf2m", x, sign * N2_LANE, sign)
         block.via(x, sign * N2_LANE, 1, 3)

@@ -43,6 +43,7 @@ xm3dp outm outm vddt vnw  sg13_lv_pmos w=8.2u  l=0.13u ng=2
 
 * feedback resistor
 xrfm  inm  fbm  vss  rppd w=0.5u l=10.3u                    ; 5.36 kOhm, loop margin near 60 deg at every corner
+xcfm  inm  fbm  cap_cmim w=1.36u l=3.0u                     ; about 6 fF, damps the loop against the inner-node wiring
 
 * ----------------------------------------------------------------------------
 * Replica TIA
@@ -63,6 +64,7 @@ xr3dn outr outr vss  vpw  sg13_lv_nmos w=4.1u  l=0.13u ng=2
 xr3dp outr outr vddt vnw  sg13_lv_pmos w=8.2u  l=0.13u ng=2
 
 xrfr  inr  fbr  vss  rppd w=0.5u l=10.3u
+xcfr  inr  fbr  cap_cmim w=1.36u l=3.0u
 
 * photodiode and bond dummy
 xcdum inr  vss  cap_cmim w=4.07u l=4.07u                    ; 25.5 fF at the typical deck
