@@ -52,13 +52,14 @@ Block          Contents                                                     Curr
 rx_tia_pair    two TIAs on a 10 Ohm / 25 pF filtered supply: input          1.34 mA
                inverter, middle inverter with RF2 of 3.2 kOhm and a         (rev. 2)
                diode-inverter load, output inverter with a diode-inverter
-               load, RF of 5.36 kOhm, and the replica's 25.5 fF dummy
+               load, RF of 5.36 kOhm with CF of about 6 fF across it, and
+               the replica's 25.5 fF dummy
 rx_ctle_pair   two CTLEs: rppd and cap_cmim degenerated inverter (5.8 um    0.32 mA
                NMOS, 0.76 kOhm, 104 fF) into an rppd-degenerated            (scaled,
                diode-connected inverter                                     not run)
 rx_dcoc        rhigh and cap_cmim low-pass, folded NMOS-input error         3 uA
                amplifier on 2 pF, degenerated NMOS sink and its copy, bias
-rx_slicer      cascoded preamplifier (2.4/0.25 um pair), StrongARM with a   0.64 mA
+rx_slicer      cascoded preamplifier (2.4/0.25 um pair), StrongARM with a   SLICER_MA mA
                boosted tail held at ground in precharge, series precharge   each, 2 GHz
                ended by the clock pin, SR latch driven from the latch nodes
 rx_well_bias   replica inverter against a constant-gm reference, error     146 uA
@@ -68,7 +69,9 @@ rx_well_bias   replica inverter against a constant-gm reference, error     146 u
 
 The TIA and CTLE pairs are drawn by layout/rx_pairs.py, main and replica
 interleaved finger by finger, and pass DRC and LVS
-(doc/layout_rx_tia_pair.png, doc/layout_rx_ctle_pair.png).
+(doc/layout_rx_tia_pair.png, doc/layout_rx_ctle_pair.png). Every lane bench
+simulates them from their C-only extraction, and the other blocks as
+schematics with the estimated wire loads of spice/rx_lane.spice.
 
 4 Performance
 -------------

@@ -93,14 +93,16 @@ finding still fails and stands in signoff/pending.
        resolve 5 mV in time over the common-mode window.
      - A static preamplifier with a 0.6 um^2 pair sits in front of a
        StrongARM whose tail is pushed about 0.4 V below ground and held
-       at ground during precharge. 5 mV resolves in 130 to 132 ps at
-       ff_cold, 144 to 147 ps at tt and 204 to 210 ps at ss_hot, and not
-       within the record at ss_cold and 0.60 V (X2). The offset sigma is
-       7.5 mV at tt over 20 samples and the input capacitance 6.7 fF per
-       input. A 2.24 um^2 pair gave 4.3 mV but 22 fF per input, which
+       at ground during precharge. In revision 4 the latch pair is
+       2.4 by 0.13 um. 5 mV resolves in 118 to 119 ps at ff_cold, 135 to
+       138 ps at tt, 159 to 161 ps at ss_cold and 182 to 184 ps at
+       ss_hot. A faster latch reached 144 to 147 ps at ss_hot but made
+       errors at tt in the lane and was not kept
+       (doc/failures/slicer-fast-latch-lane-errors.rst). The offset sigma
+       is 7.9 mV at tt over 20 samples and the input capacitance 6.7 fF
+       per input. A 2.24 um^2 pair gave 4.3 mV but 22 fF per input, which
        closed the lane's eye at tt (doc/plan_revision.rst, 8.4).
      - slicer_resolve at every corner, slicer_offset with 20 samples at tt
-       and ss_cold
      - open
    * - R7
      - serious
@@ -261,18 +263,20 @@ finding still fails and stands in signoff/pending.
        the bandwidth and eye are measured. With its 60 ps delay, a
        second-order fit of the front end loses 9 to 11 mV of worst-case
        eye at ss_cold and closes it.
-     - Not fixed. The bit errors are counted at the slicer outputs, so
-       they include the pole. The PRBS runs make errors at ss_hot and
-       ss_cold (signoff/pending), and the model must carry the pole.
+     - The latch pair at 0.13 um raised the pole from 2.6 to 2.9 GHz to
+       3.5 to 4.5 GHz (doc/plan_revision.rst, 9.2). The bit errors are
+       counted at the slicer outputs, so they include the pole, and the
+       PRBS runs still make errors at ss_hot and ss_cold
+       (signoff/pending). The model must carry the pole.
      - prbs at every corner; the model's fit
      - open
    * - X2
      - serious
      - At ss_cold and a 0.60 V common mode the preamplifier's gain falls
        below 2, and the latch does not resolve 5 mV in time.
-     - Not fixed. slicer_resolve at ss_cold finds no decision at 0.60 V
-       within the record. Moving the preamplifier pair into the biased
-       p-well or raising the CTLE common mode are the remedies named.
+     - With the latch pair of revision 4 the slicer resolves 5 mV at
+       ss_cold and 0.60 V in 159 ps, where it gave no decision before, but
+       not within 150 ps. The preamplifier's gain there is still below 2.
      - slicer_resolve at ss_cold
      - open
    * - X3
@@ -290,10 +294,15 @@ finding still fails and stands in signoff/pending.
        reach: a self-biased 6/12 um inverter at ss_cold with both wells at
        0.40 V reaches about 6.9 GHz into the CTLE load, so the degenerated
        driver was a bias choice.
-     - Section 8.2 now says that it is no proof and names the missing
-       pole-zero analysis.
-     - a .pz run of the TIA loop and an ac run of the CTLE at ss_cold
-     - open
+     - Section 8.5 of doc/plan_revision.rst analyses the TIA loop. The
+       bandwidth is 2.2 times the loop's crossover at every corner, and
+       3.5 GHz needs a crossover 1.7 times faster at ss_cold than the
+       inverters give with both wells at the clamp. The input node holds
+       most of the delay. Loop-gain runs stand in for the .pz run named
+       here, which was not made.
+     - tia_loop and ac at every corner (make review); node loading and
+       well-bias runs on the schematic (scratch decks)
+     - fixed
    * - X5
      - minor
      - The clamp follows vdd and rests at 0.355 V at 1.14 V, and the
@@ -306,10 +315,12 @@ finding still fails and stands in signoff/pending.
      - minor
      - The TIA is no longer damped to Q of 0.6, and the drawn wiring takes
        the rest of the peaking margin.
-     - Section 8.4 lists the departure. On the drawn TIA pair the peaking
-       reaches 1.94 dB at ss_hot (own row of rx_tia_pair.toml).
-     - ac in rx_tia_pair.toml and rx_ctle_pair.toml at every corner
-     - open
+     - A feedback capacitor of about 6 fF across each RF (revision 4)
+       gives the loop 74 to 77 deg of margin with both pairs extracted,
+       and no peaking at any corner.
+     - ac in rx_tia_pair.toml and rx_ctle_pair.toml at every corner, ac and
+       tia_loop in margin_receiver.toml
+     - fixed
    * - X7
      - minor
      - A probe slicer inside the PRBS run would add its current to the
