@@ -16,8 +16,9 @@ at the slow corners, and both TIAs run from an RC-filtered supply.
 
 Every figure in this datasheet is marked schematic, extracted or model.
 Schematic figures are ngspice 45 on the hand-written netlists in spice/ with
-estimated wire loads; extracted figures simulate the C-only extraction of
-the drawn TIA or CTLE pair with the other blocks as schematics. No model has
+estimated wire loads. Extracted figures simulate the C-only extraction of
+both drawn pairs, or of one of them, with the other blocks as schematics.
+The lane rows are extracted in this sense. No model has
 been built. Noise is small-signal .noise only, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
@@ -59,7 +60,7 @@ rx_ctle_pair   two CTLEs: rppd and cap_cmim degenerated inverter (5.8 um    0.32
                diode-connected inverter                                     not run)
 rx_dcoc        rhigh and cap_cmim low-pass, folded NMOS-input error         3 uA
                amplifier on 2 pF, degenerated NMOS sink and its copy, bias
-rx_slicer      cascoded preamplifier (2.4/0.25 um pair), StrongARM with a   SLICER_MA mA
+rx_slicer      cascoded preamplifier (2.4/0.25 um pair), StrongARM with a   0.58 mA
                boosted tail held at ground in precharge, series precharge   each, 2 GHz
                ended by the clock pin, SR latch driven from the latch nodes
 rx_well_bias   replica inverter against a constant-gm reference, error     146 uA
@@ -83,23 +84,24 @@ met. Those figures are schematic or extracted as the table says, from the
 runs that the README names.
 
 The benches also print figures that no row judges. The next table holds
-those at tt, from `signoff sim` of each named bench on the schematic.
+those at tt, from `signoff sim` of each named bench, with the drawn pairs
+extracted where the bench holds them.
 
 ================================  ==========  =========================
 Figure                            Value       Bench
 ================================  ==========  =========================
 TIA loop gain at dc               16.4 dB     tia_loop
-TIA loop crossover                1.27 GHz    tia_loop
+TIA loop crossover                1.29 GHz    tia_loop
 DC-loop crossover                 0.27 MHz    dc_loop
 Sink current, loop settled        19.9 uA     offset
 Slicer common mode                0.665 V     offset
 CTLE gain at 100 MHz              -3.5 dB     ctle_ac
-CTLE boost                        0.7 dB      ctle_ac
-Output-stage gain-bandwidth       4.3 GHz     stage_gbw
-Forward well bias                 0.146 V     well_bias
-Slicer input capacitance          6.7 fF      slicer_offset
-Slicer sampling delay, source     -104 ps     slicer_aperture
-Slicer sampling delay, in lane    -58 ps      prbs (probe slicer)
+CTLE boost                        0.2 dB      ctle_ac
+Output-stage gain-bandwidth       4.2 GHz     stage_gbw
+Forward well bias                 0.149 V     well_bias
+Slicer input capacitance          6.8 fF      slicer_offset
+Slicer sampling delay, source     -85 ps      slicer_aperture
+Slicer sampling delay, in lane    -43 ps      prbs (probe slicer)
 ================================  ==========  =========================
 
 The slicer_aperture figure is the step time at the 2 kOhm source, so it
@@ -110,25 +112,24 @@ step at the slicer's own input.
 ---------------------
 
 The following were run: `signoff run` on signoff/margin_receiver.toml
-(every lane bench at the four corners on the schematic, 20 mismatch samples
-of the offset and supply-rejection benches at every corner, the PRBS run at
-8 Gb/s at every corner and at 10 Gb/s at tt), on signoff/rx_tia_pair.toml
-and signoff/rx_ctle_pair.toml (DRC, LVS, and the ac, noise and psrr benches
-on each drawn pair's extraction at the four corners), on
-signoff/pwell_test.toml, the crossed corners of doc/crossed_runs.txt, and
-the design-review runs of doc/review_runs.txt, which were last recorded
-before revision 3.
+(every lane bench at the four corners with the drawn pairs extracted, 20
+mismatch samples of the offset and supply-rejection benches at every
+corner, the PRBS run at 8 Gb/s at every corner and at 10 Gb/s at tt), on
+signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml (DRC, LVS, and the
+ac, noise and psrr benches on each drawn pair's extraction at the four
+corners), on signoff/pwell_test.toml, the crossed corners of
+doc/crossed_runs.txt and the design-review runs of doc/review_runs.txt,
+both with the drawn pairs extracted.
 
 Junction areas and perimeters of every MOS come from the kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the
 finger count ng when as and ad are left at zero. An operating-point dump
 showed as = 0.68 pm^2 and ps = 5.36 um for an NMOS of w = 2 um and ng = 2,
-and a forward-biased body conducts in simulation (0.75 uA peak into both
+and a forward-biased body conducts in simulation (1.7 uA peak into both
 wells during start-up, startup bench).
 
-The following were not run or are not built: the lane benches on the
-extracted pairs (with both pairs drawn, the tt PRBS run made 29 errors with
-a 7 mV eye, see signoff/pending); the real-number model, so no model figure
-exists and the model agreement row is open; the lane kickback run with the
-preamplified slicer; periodic noise of the clocked slicers. The unmet rows
-stand in signoff/pending with their best figures.
+The following were not run or are not built: the real-number model, so no
+model figure exists and the model agreement row is open; periodic noise of
+the clocked slicers. The lane top level is not drawn, so the wires between
+blocks stay estimates. The unmet rows stand in signoff/pending with their
+best figures.

@@ -23,67 +23,73 @@ quarter-rate decisions.
 ## 1 Results
 
 The first table is spec/table.md of `signoff run signoff/margin_receiver.toml`
-on commit 1f51983, which ended in SIGNOFF FAIL only because the pending list
-still held a row that had been met; the list was mended after it. Every lane
-figure is a schematic with estimated wire loads. Noise is small-signal
-.noise only. The real-number model is not built yet.
+on the circuits, layout and benches of commit b5569ce (run on the working tree
+just before that commit, which holds the same design). Every lane bench
+simulates the drawn TIA and CTLE pairs from their C-only extraction and the
+other blocks as schematics with the estimated wire loads of
+spice/rx_lane.spice. The tool's table labels each row of this configuration
+"on the schematic", although the run's netlists folder holds the two
+extracted pairs. Noise is small-signal .noise only. The real-number model is
+not built yet.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz, photodiode to slicer input | at least 68 | 69.01 | dBohm | ff_cold | met on the schematic |
-| -3 dB bandwidth with the 25.5 fF source | at least 3.5 | 2.05 | GHz | ss_cold | missed on the schematic (2.78 at tt, 3.40 at ff_cold) |
-| Peaking above the 100 MHz transimpedance | at most 1.5 | 0.93 | dB | ss_hot | met on the schematic |
-| Input-referred noise, 1 MHz to 8 GHz | at most 0.6 | 0.298 | uA | ff_cold | met on the schematic |
-| Input-referred noise, stretch | at most 0.4 | 0.298 | uA | ff_cold | met on the schematic (stretch) |
-| Supply-to-differential gain, 1 MHz to 2 GHz | at most -20 | -34.8 | dB | ff_cold | met on the schematic |
-| Supply-to-differential gain, worst of 20 samples at each corner | at most -20 | -24.1 | dB | tt sample 4 | met on the schematic |
-| Differential offset at the slicer input, worst of 20 samples at each corner | at most 6 | 4.27 | mV | ss_hot sample 14 | met on the schematic |
-| Slicer input offset, sigma of 20 samples | reported | 7.50 | mV | tt | measured on the schematic (stretch) |
-| Phase margin of the TIA loop | at least 45 | 66.3 | deg | tt | met on the schematic |
-| Phase margin of the DC-cancellation loop | at least 45 | 74.5 | deg | ff_cold | met on the schematic |
-| Low-frequency corner of the DC-cancellation loop | at most 1 | 0.30 | MHz | ff_cold | met on the schematic |
-| Start-up from a 1 us supply ramp | at most 20 | 4.65 | us | ss_cold | met on the schematic |
-| Bit errors, PRBS7 at 8 Gb/s, typical corner | at most 0 | 0 |  | tt | met on the schematic |
-| Bit errors, PRBS7 at 8 Gb/s, every corner | at most 0 | 119 |  | ss_hot | missed on the schematic (0 at tt and ff_cold, 95 at ss_cold) |
-| Supply power at 8 Gb/s | at most 24 | 5.08 | mW | tt | met on the schematic |
-| Bit errors, PRBS7 at 10 Gb/s, typical corner | at most 0 | 64 |  | tt | missed on the schematic (stretch) |
+| Transimpedance at 100 MHz, photodiode to slicer input | at least 68 | 69.00 | dBohm | ff_cold | met, pairs extracted |
+| -3 dB bandwidth with the 25.5 fF source | at least 3.5 | 1.61 | GHz | ss_cold | missed, pairs extracted (2.09 at tt, 2.51 at ff_cold) |
+| Peaking above the 100 MHz transimpedance | at most 1.5 | 0 | dB | every corner | met, pairs extracted |
+| Input-referred noise, 1 MHz to 8 GHz | at most 0.6 | 0.244 | uA | ff_cold | met, pairs extracted |
+| Input-referred noise, stretch | at most 0.4 | 0.244 | uA | ff_cold | met, pairs extracted (stretch) |
+| Supply-to-differential gain, 1 MHz to 2 GHz | at most -20 | -38.0 | dB | ff_cold | met, pairs extracted |
+| Supply-to-differential gain, worst of 20 samples at each corner | at most -20 | -28.3 | dB | ss_cold sample 12 | met, pairs extracted |
+| Differential offset at the slicer input, worst of 20 samples at each corner | at most 6 | 3.82 | mV | ss_hot sample 9 | met, pairs extracted |
+| Slicer input offset, sigma of 20 samples | reported | 7.86 | mV | tt | measured on the schematic (stretch) |
+| Phase margin of the TIA loop | at least 45 | 73.9 | deg | ss_cold | met, pairs extracted |
+| Phase margin of the DC-cancellation loop | at least 45 | 74.5 | deg | ff_cold | met, pairs extracted |
+| Low-frequency corner of the DC-cancellation loop | at most 1 | 0.30 | MHz | ff_cold | met, pairs extracted |
+| Start-up from a 1 us supply ramp | at most 20 | 4.65 | us | ss_cold | met, pairs extracted |
+| Bit errors, PRBS7 at 8 Gb/s, typical corner | at most 0 | 0 |  | tt | met, pairs extracted |
+| Bit errors, PRBS7 at 8 Gb/s, every corner | at most 0 | 125 |  | ss_hot | missed, pairs extracted (0 at tt and ff_cold, 115 at ss_cold) |
+| Supply power at 8 Gb/s | at most 24 | 4.97 | mW | tt | met, pairs extracted |
+| Bit errors, PRBS7 at 10 Gb/s, typical corner | at most 0 | 68 |  | tt | missed, pairs extracted (stretch) |
 | Vertical eye, model against transistors | at most 15 |  | % |  | not measured |
-| Sink current at the end of start-up (own row) | 19 to 21 | 19.87 | uA | ss_hot | met on the schematic |
-| Slicer input at the end of start-up (own row) | at most 6 | 0.000004 | mV | ss_cold | met on the schematic |
-| Forward bias of the wells (own rows) | 0 to 0.4 | 0.356 | V | ss_cold | met on the schematic |
-| Well-bias current (own row) | at most 500 | 177 | uA | ff_cold | met on the schematic |
-| Well-bias loop phase margin, tt (own row) | at least 45 | 58.2 | deg | tt | met on the schematic |
-| Peak forward bias and well current in start-up (own rows) | 0.4 V, 10 uA | 0.356, 0.80 | V, uA | ss_cold, ff_cold | met on the schematic |
-| Horizontal eye around the sampling instant (own row) | at least 50 | 0 | ps | ss_hot | missed on the schematic (94 at tt, 102 at ff_cold) |
-| Slicer resolve time, 5 mV (own rows) | at most 150 | none | ps | ss_cold | missed on the schematic (144 to 147 at tt, 204 to 210 at ss_hot) |
-| Slicer kick (own row) | at most 2 | 0.25 | mV | ff_cold | not measured at ss_cold |
+| Sink current at the end of start-up (own row) | 19 to 21 | 19.87 | uA | ss_hot | met, pairs extracted |
+| Slicer input at the end of start-up (own row) | at most 6 | 0.000001 | mV | tt | met, pairs extracted |
+| Forward bias of the wells (own rows) | 0 to 0.4 | 0.356 | V | ss_cold | met, pairs extracted |
+| Well-bias current (own row) | at most 500 | 177 | uA | ff_cold | met, pairs extracted |
+| Well-bias loop phase margin, tt (own row) | at least 45 | 57.5 | deg | tt | met, pairs extracted |
+| Peak forward bias and well current in start-up (own rows) | 0.4 V, 10 uA | 0.356, 1.71 | V, uA | ss_cold | met, pairs extracted |
+| Horizontal eye around the sampling instant (own row) | at least 50 | 0 | ps | ss_hot | missed, pairs extracted (93 at tt, 113 at ff_cold) |
+| Slicer resolve time, 5 mV (own rows) | at most 150 | 184 | ps | ss_hot | missed on the schematic (135 to 138 at tt, 159 to 161 at ss_cold) |
+| Slicer kick (own row) | at most 2 | 0.12 | mV | ff_cold | met on the schematic |
 
-The drawn TIA and CTLE pairs are judged on their C-only extraction, the
-other blocks as schematics, by `signoff run` of signoff/rx_tia_pair.toml
-and signoff/rx_ctle_pair.toml on commit 1f51983. Both pass DRC and LVS. Their
-rows are in the next table.
+The drawn TIA and CTLE pairs are also judged one at a time, each from its
+C-only extraction with the other blocks as schematics, by `signoff run` of
+signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml on the design of
+commit b5569ce (run before the commit on the same circuits and layout).
+Both pass DRC and LVS. Their rows are in the next table.
 
 | Configuration and row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| rx_tia_pair, supply rejection (locked) | at most -20 dB | -37.4 dB | ff_cold | met, extracted |
-| rx_tia_pair, transimpedance | at least 68 dBohm | 69.01 dBohm | ff_cold | met, extracted |
-| rx_tia_pair, bandwidth | at least 3.5 GHz | 2.04 GHz | ss_cold | missed, extracted (3.53 at ff_cold) |
-| rx_tia_pair, peaking | at most 1.5 dB | 1.94 dB | ss_hot | missed, extracted |
-| rx_tia_pair, noise | at most 0.6 uA | 0.305 uA | ff_cold | met, extracted |
-| rx_ctle_pair, bandwidth (locked) | at least 3.5 GHz | 1.88 GHz | ss_cold | missed, extracted (3.12 at ff_cold) |
+| rx_tia_pair, supply rejection (locked) | at most -20 dB | -37.8 dB | ff_cold | met, extracted |
+| rx_tia_pair, transimpedance | at least 68 dBohm | 69.00 dBohm | ff_cold | met, extracted |
+| rx_tia_pair, bandwidth | at least 3.5 GHz | 1.78 GHz | ss_cold | missed, extracted (2.81 at ff_cold) |
+| rx_tia_pair, peaking | at most 1.5 dB | 0.05 dB | ss_cold | met, extracted |
+| rx_tia_pair, noise | at most 0.6 uA | 0.270 uA | ff_cold | met, extracted |
+| rx_ctle_pair, bandwidth (locked) | at least 3.5 GHz | 1.48 GHz | ss_cold | missed, extracted (2.27 at ff_cold) |
 | rx_ctle_pair, transimpedance | at least 68 dBohm | 69.00 dBohm | ff_cold | met, extracted |
-| rx_ctle_pair, peaking | at most 1.5 dB | 0.48 dB | ss_hot | met, extracted |
-| rx_ctle_pair, noise | at most 0.6 uA | 0.269 uA | ff_cold | met, extracted |
-| rx_ctle_pair, supply rejection | at most -20 dB | -35.0 dB | ff_cold | met, extracted |
+| rx_ctle_pair, peaking | at most 1.5 dB | 0 dB | every corner | met, extracted |
+| rx_ctle_pair, noise | at most 0.6 uA | 0.241 uA | ff_cold | met, extracted |
+| rx_ctle_pair, supply rejection | at most -20 dB | -36.1 dB | ff_cold | met, extracted |
 
-With both pairs drawn at once the tt PRBS run made 29 errors with a 7 mV
-eye, so the lane benches stay on the schematic, as the specification holds
-the PRBS row, until the wiring of the TIA inner nodes and the CTLE outputs
-comes down. The PRBS run at tt opens an eye of 17.7 mV at the slicer input
-(best phase) and 94 ps around the slicers' own sampling instant, and makes
-no error in 490 compared bits (doc/eye_tt.png). Every unmet row stands in
-signoff/pending with its best figure and its reason, together with the parts
-not built yet.
+A feedback capacitor of about 6 fF across each RF gives the TIA loop back
+the damping that the drawn wiring took, so the lane on its extracted pairs
+makes no error at tt and ff_cold. The PRBS run at tt opens an eye of
+14.0 mV at the slicer input (best phase) and 93 ps around the slicers' own
+sampling instant, and makes no error in 490 compared bits (doc/eye_tt.png).
+The slow corners still make errors, and the bandwidth row is held by the
+inverters' speed at ss_cold (doc/plan_revision.rst, sections 8.5 and 9).
+Every unmet row stands in signoff/pending with its best figure and its
+reason, together with the parts not built yet.
 
 ## 2 Tools
 
