@@ -61,9 +61,9 @@ finding still fails and stands in signoff/pending.
        and no boost.
      - Each CTLE drives a diode-connected inverter, degenerated like the
        driver, so its gain is -3.4 to -3.5 dB at every corner. Its boost
-       is 0.3 to 0.9 dB (ctle_ac, schematic), not the planned 6 to 8 dB; the equalizing variants of
-       revision 3 did not open the slow corners' eye
-       (doc/plan_revision.rst, 8.1 and 8.2).
+       is 0.04 to 0.35 dB (ctle_ac, drawn pairs extracted), not the planned
+       6 to 8 dB. The equalizing variants of revisions 3 and 4 did not open
+       the slow corners' eye (doc/plan_revision.rst, 8.1, 8.2 and 9.1).
      - ctle_ac at every corner, including the output common mode for a
        50 mV input step
      - open (boost)
@@ -111,11 +111,13 @@ finding still fails and stands in signoff/pending.
      - An RC from the clock pin puts the precharge edge 56 to 62 ps from
        any other phase's sampling edge, and cascodes in the preamplifier
        keep the latch off the inputs. The decision-dependent kick in the
-       slicer bench is 0.43 to 0.73 mV over the corners. An earlier slicer
+       slicer bench is 0.07 to 0.12 mV over the corners, and 0.056 mV in
+       the lane at tt with the preamplified slicer and the drawn pairs
+       extracted (make kickback, doc/review_runs.txt). An earlier slicer
        with neutralization only kicked 3.4 mV at tt in the lane.
      - slicer_resolve at every corner (kick_mv, precharge_gap_ps); make
        kickback for the lane
-     - fixed in the slicer bench
+     - fixed
    * - R8
      - serious
      - A PRBS source that does not start at 20 uA leaves the DC loop with a

@@ -41,7 +41,7 @@ def main(arguments):
     axes.axhline(68, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("vp - vn over photocurrent (dBOhm)")
-    axes.set_title("front end, schematic", fontsize=9)
+    axes.set_title("front end, drawn pairs extracted", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()

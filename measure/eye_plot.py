@@ -41,7 +41,7 @@ def main(arguments):
     axes.axvline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("time from clock edge at the lane port (ps)")
     axes.set_ylabel("vp - vn (mV)")
-    axes.set_title("slicer input, PRBS7 at 8 Gb/s, schematic", fontsize=9)
+    axes.set_title("slicer input, PRBS7 at 8 Gb/s, drawn pairs extracted", fontsize=9)
     figure.tight_layout()
     Path(arguments[1]).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments[1])

@@ -19,7 +19,10 @@ tt moved from 43 to 55 ps before the clock edge, while ff_cold stayed at
 34 ps. The tt PRBS run made 8 errors at the clock delay of 393 ps, and 2
 errors at 400 and 405 ps, where the tt eye lay around the instant as it did
 for the earlier latch without errors. At those delays ff_cold made 35 and
-77 errors. No clock delay served both corners.
+77 errors. No clock delay served both corners. A second variant with 3 um
+cascodes, their gate at 0.90 of the supply, reached 143.5 and 148.1 ps at
+ss_hot and a preamplifier pole of 4.5 GHz at ss_cold, but at 393 ps it made
+2 errors at tt and 21 at ff_cold on the extracted lane.
 
 The slicer keeps the one-finger latch of revision 3 with its pair at
 2.4 by 0.13 um. The resolve rows stay open at ss_hot and ss_cold.
