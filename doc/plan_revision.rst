@@ -385,3 +385,21 @@ The latch input pair was the larger part of the preamplifier's load. At
 0.13 um instead of 0.35 um it raises the preamplifier's pole from 2.6 to
 2.9 GHz to 3.5 to 4.5 GHz over the corners, and the latch then resolves
 5 mV at ss_cold and 0.60 V, where it gave no decision before.
+
+9.3 Result
+..........
+
+With CF and the shorter latch pair, every lane bench runs on the extracted
+pairs. The signoff run named in the README makes no error at tt and
+ff_cold (eye 14.0 and 23.2 mV at vp and vn, 93 and 113 ps around the
+sampling instant), 125 errors at ss_hot and 115 at ss_cold, where the eye
+at vp and vn is 0.1 and -8.9 mV. The bandwidth is 1.61 GHz at ss_cold,
+2.09 GHz at tt and 2.51 GHz at ff_cold, with no peaking. Transimpedance,
+noise, supply rejection with its mismatch samples, offset, loop margins and
+start-up stay met at every corner.
+
+A faster latch that resolved 5 mV within 150 ps at ss_hot moved the tt
+sampling instant and made errors at tt in the lane, so it was not kept
+(doc/failures/slicer-fast-latch-lane-errors.rst). The bandwidth and
+bit-error rows stay missed after four recorded attempts, the first held by
+the TIA loop's speed at ss_cold (8.5), the second by the slow corners' eye.
