@@ -61,6 +61,7 @@ not built yet.
 | Horizontal eye around the sampling instant (own row) | at least 50 | 0 | ps | ss_hot | missed, pairs extracted (93 at tt, 113 at ff_cold) |
 | Slicer resolve time, 5 mV (own rows) | at most 150 | 184 | ps | ss_hot | missed on the schematic (135 to 138 at tt, 159 to 161 at ss_cold) |
 | Slicer kick (own row) | at most 2 | 0.12 | mV | ff_cold | met on the schematic |
+| CTLE boost (own row) | at least 6 | 0.04 | dB | ss_cold | missed, pairs extracted (0.24 at tt, 0.35 at ff_cold; ctle_ac of make review, added after the run above) |
 
 The drawn TIA and CTLE pairs are also judged one at a time, each from its
 C-only extraction with the other blocks as schematics, by `signoff run` of
