@@ -84,8 +84,8 @@ met. Those figures are schematic or extracted as the table says, from the
 runs that the README names.
 
 The benches also print figures that no row judges. The next table holds
-those at tt, from `signoff sim` of each named bench, with the drawn pairs
-extracted where the bench holds them.
+those at tt, from `signoff sim` of each named bench on the design of commit
+b5569ce, with the drawn pairs extracted where the bench holds them.
 
 ================================  ==========  =========================
 Figure                            Value       Bench

@@ -94,7 +94,8 @@ finding still fails and stands in signoff/pending.
      - A static preamplifier with a 0.6 um^2 pair sits in front of a
        StrongARM whose tail is pushed about 0.4 V below ground and held
        at ground during precharge. In revision 4 the latch pair is
-       2.4 by 0.13 um. 5 mV resolves in 118 to 119 ps at ff_cold, 135 to
+       2.4 by 0.13 um. In the README's run (schematic slicer, drawn pairs
+       extracted) 5 mV resolves in 118 to 119 ps at ff_cold, 135 to
        138 ps at tt, 159 to 161 ps at ss_cold and 182 to 184 ps at
        ss_hot. A faster latch reached 144 to 147 ps at ss_hot but made
        errors at tt in the lane and was not kept
@@ -277,7 +278,8 @@ finding still fails and stands in signoff/pending.
      - At ss_cold and a 0.60 V common mode the preamplifier's gain falls
        below 2, and the latch does not resolve 5 mV in time.
      - With the latch pair of revision 4 the slicer resolves 5 mV at
-       ss_cold and 0.60 V in 159 ps, where it gave no decision before, but
+       ss_cold and 0.60 V in 159 ps (the README's run), where it gave no
+       decision before, but
        not within 150 ps. The preamplifier's gain there is still below 2.
      - slicer_resolve at ss_cold
      - open
@@ -318,7 +320,8 @@ finding still fails and stands in signoff/pending.
      - The TIA is no longer damped to Q of 0.6, and the drawn wiring takes
        the rest of the peaking margin.
      - A feedback capacitor of about 6 fF across each RF (revision 4)
-       gives the loop 74 to 77 deg of margin with both pairs extracted,
+       gives the loop 74 to 77 deg of margin with both pairs extracted
+       (tia_loop in the README's run),
        and no peaking at any corner.
      - ac in rx_tia_pair.toml and rx_ctle_pair.toml at every corner, ac and
        tia_loop in margin_receiver.toml

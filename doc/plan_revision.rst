@@ -296,8 +296,8 @@ and 10.3) in the points below.
 .........................
 
 The loop gain of the main TIA (tia_loop, Tian's injection at the far end of
-RF) and the lane's bandwidth were run on the revision-3 schematic at the
-four corners. The closed-loop bandwidth is 2.2 times the loop's crossover
+RF) and the lane's bandwidth (ac) were run by `signoff sim` on the schematic
+of commit 389ecc0 at the four corners. The closed-loop bandwidth is 2.2 times the loop's crossover
 at every corner, because the loop's margin is nearly the same everywhere.
 
 =======  =============  ==========  ============  =========
@@ -369,7 +369,14 @@ none         2.56 GHz, 5.8 / 4.7     2.11 GHz, -10.6 / -15.1 1.86 GHz, -15.4 / -
 Each cell gives the bandwidth and the eye at vp and vn and at the
 preamplifier output, in mV. The peaking falls from 1.0 to 1.5 dB without CF
 to 0.6 dB or less with 3 fF and none with 6 fF. These are scratch runs
-outside the repository.
+outside the repository, on the schematic of commit e546c7b with the
+extracted wiring added as cparasitic.
+
+A TIA of lower bandwidth equalized by its CTLE, as in the 28 nm receiver,
+was tried before CF: RF of 8.8 and 10.4 kOhm, a 1.5 times wider CTLE driver
+with a zero near 1 GHz and an undegenerated load. It peaked by 1.5 to
+2.5 dB, and its eye at vp and vn at tt fell to 3 mV or less (scratch runs,
+as the table).
 
 A stronger CTLE zero on top of CF (cap_cmim of 11 um, and 0.91 kOhm in the
 sources) brought the peaking back to 0.7 to 1.2 dB and took 1 to 6 mV of
@@ -383,8 +390,10 @@ converged, so they show the trend and not an optimum.
 
 The latch input pair was the larger part of the preamplifier's load. At
 0.13 um instead of 0.35 um it raises the preamplifier's pole from 2.6 to
-2.9 GHz to 3.5 to 4.5 GHz over the corners, and the latch then resolves
-5 mV at ss_cold and 0.60 V, where it gave no decision before.
+2.9 GHz to 3.5 to 4.5 GHz over the corners (a scratch ac deck of the
+preamplifier at a 0.65 V common mode, schematic), and the latch then
+resolves 5 mV at ss_cold and 0.60 V in 159 ps (slicer_resolve in the run of
+9.3), where it gave no decision before.
 
 9.3 Result
 ..........

@@ -302,6 +302,13 @@ def cover(block, x1, y1, x2, y2):
         block.rect(layer, x1, y1, x2, y2)
 
 
+# Top-plate landing: TopVia1 onto a Metal5 pad, stacked down to metal low
+def landing(block, x, y, low):
+    block.square("TopVia1", x, y, 0.42)
+    block.square("Metal5", x, y, 0.62)
+    block.via(x, y, low, 5)
+
+
 # MIM with both plates brought to Metal4 pads. The capacitor lies above its
 # landing at (x, y) for rise +1 and below it for -1.
 def mim(block, name, x, y, rise, side, tab=0.5):
@@ -310,9 +317,7 @@ def mim(block, name, x, y, rise, side, tab=0.5):
     low = min(near, near + rise * size)
     block.place("cmim", x - size / 2, low, w=size, l=size)
     block.rect("TopMetal1", x - 0.82, y - rise * 0.82, x + 0.82, near + rise * 0.6)
-    block.square("TopVia1", x, y, 0.42)
-    block.square("Metal5", x, y, 0.62)
-    block.via(x, y, 4, 5)
+    landing(block, x, y, 4)
     tab_x, tab_y = x + side * (size / 2 + 1.2), round((low + tab * size) / 0.005) * 0.005
     block.rect("Metal5", tab_x + 0.3 * side, tab_y - 0.3, x, tab_y + 0.3)
     block.via(tab_x, tab_y, 4, 5)
@@ -439,9 +444,7 @@ def tia_pair():
         low = CF_LOW if sign > 0 else -CF_LOW - length
         block.place("cmim", x - width / 2, low, w=width, l=length)
         block.rect("TopMetal1", x - 0.82, sign * (CF_LOW + 0.2), x + 0.82, sign * (IN_LANE + 0.82))
-        block.square("TopVia1", x, sign * IN_LANE, 0.42)
-        block.square("Metal5", x, sign * IN_LANE, 0.62)
-        block.via(x, sign * IN_LANE, 3, 5)
+        landing(block, x, sign * IN_LANE, 3)
         block.via(x, sign * (CF_LOW - 0.3), 4, 5)
         block.wire("Metal4", (x, sign * (CF_LOW - 0.3)), (x, far))
         block.via(x, far, 1, 4)

@@ -42,7 +42,7 @@ xm3dn outm outm vss  vpw  sg13_lv_nmos w=4.1u  l=0.13u ng=2  ; gain near 1, outp
 xm3dp outm outm vddt vnw  sg13_lv_pmos w=8.2u  l=0.13u ng=2
 
 * feedback resistor
-xrfm  inm  fbm  vss  rppd w=0.5u l=10.3u                    ; 5.36 kOhm, loop margin near 60 deg at every corner
+xrfm  inm  fbm  vss  rppd w=0.5u l=10.3u                    ; 5.36 kOhm, loop margin 74 to 77 deg drawn, with CF
 xcfm  inm  fbm  cap_cmim w=1.36u l=3.0u                     ; about 6 fF, damps the loop against the inner-node wiring
 
 * ----------------------------------------------------------------------------

@@ -1,8 +1,9 @@
 Sampling delay on the extracted lane
 ====================================
 
-With the drawn pairs in the lane, the effective sampling instant of the
-slicers sits 43 ps before the clock edge at tt and 34 ps before it at
+These are `signoff sim` prbs runs at tt and ff_cold on the design of
+commit b5569ce, with both pairs extracted. With the drawn pairs in the
+lane, the effective sampling instant of the slicers sits 43 ps before the clock edge at tt and 34 ps before it at
 ff_cold. Around it the tt eye spans -43 to +50 ps and the ff_cold eye -101
 to +12 ps, so the ff_cold instant is close to the right edge of its eye.
 
