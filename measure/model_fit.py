@@ -5,7 +5,7 @@
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, minimize_scalar
+from scipy.optimize import least_squares
 
 # ----------------------------------------------------------------------------
 # Fit bands and order
@@ -13,9 +13,9 @@ from scipy.optimize import least_squares, minimize_scalar
 
 LOOP_BAND  = (1e4, 2e7)        # DC-cancellation loop, front end flat
 FRONT_BAND = (3e7, 2e10)       # front end, loop already unity
-POLES      = 8
-ITERATIONS = 20
-MAX_DELAY  = 100e-12
+POLES      = 12
+ITERATIONS = 30
+DELAYS     = np.arange(0, 61, 5) * 1e-12
 NOISE_BAND = (1e6, 8e9)        # as the noise bench integrates
 FIT_LIMIT  = 0.05              # worst relative error of the front-end fit
 
@@ -244,21 +244,15 @@ def fit_front(frequency, response, loop, order=POLES):
     f = frequency[keep]
     h = response[keep] / (loop_response(f, *loop) / loop[0])
 
-    def trial(delay):
+    # the error is ragged in the delay, so the delay is taken from a grid
+    best = None
+    for delay in DELAYS:
         shifted = h * np.exp(2j * np.pi * f * delay)
         poles, residues, direct = vector_fit(f, shifted, order)
-        return fit_error(f, h, rational(f, poles, residues, direct, delay)), (poles, residues, direct)
-
-    delays = np.linspace(0, MAX_DELAY, 11)
-    errors = [trial(delay)[0] for delay in delays]
-    best = delays[int(np.argmin(errors))]
-    step = delays[1] - delays[0]
-    search = minimize_scalar(lambda delay: trial(delay)[0],
-                             bounds=(max(best - step, 0), best + step), method="bounded",
-                             options={"xatol": 0.2e-12})
-    delay = float(search.x)
-    error, (poles, residues, direct) = trial(delay)
-    return poles, residues, direct, delay, error
+        error = fit_error(f, h, rational(f, poles, residues, direct, delay))
+        if best is None or error < best[-1]:
+            best = (poles, residues, direct, float(delay), error)
+    return best
 
 
 def front_gain(poles, residues, direct):

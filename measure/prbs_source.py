@@ -8,6 +8,8 @@ import numpy as np
 
 PRBS7_SEED   = 0b1111111
 PRBS7_LENGTH = 127
+PRBS15_SEED   = 0x7FFF
+PRBS15_LENGTH = 32767
 PERIODS      = 4
 
 I_MEAN = 20e-6
@@ -47,6 +49,19 @@ def prbs7(seed=PRBS7_SEED):
         feedback = ((state >> 6) ^ (state >> 5)) & 1
         bits[n] = feedback
         state = ((state << 1) | feedback) & 0x7F
+    return bits
+
+
+def prbs15(seed=PRBS15_SEED):
+    """One period of PRBS15, x^15 + x^14 + 1, as 0/1 values, for the model."""
+    if not 0 < seed < 2**15:
+        raise ValueError(f"PRBS15 seed must be a non-zero 15-bit value, got {seed}")
+    state = seed
+    bits = np.empty(PRBS15_LENGTH, dtype=np.uint8)
+    for n in range(PRBS15_LENGTH):
+        feedback = ((state >> 14) ^ (state >> 13)) & 1
+        bits[n] = feedback
+        state = ((state << 1) | feedback) & 0x7FFF
     return bits
 
 

@@ -164,22 +164,32 @@ def fit_corner(folder, header, netlist):
 # Model run
 # ----------------------------------------------------------------------------
 
-def run_model(folder, parameters, name="model"):
-    """Runs the Verilator model and returns its wave and decisions."""
+def run_model(folder, parameters, name="model", wave=True):
+    """Runs the Verilator model.
+
+    Returns its wave (None unless asked for), its decisions, and the
+    checker's error count and compared bits.
+    """
     if not BINARY.is_file():
         raise BenchError(f"{BINARY} is missing, run 'make model' first")
     fit.write_parameters(folder / f"{name}_params.txt", parameters)
-    wave, decisions = folder / f"{name}_wave.txt", folder / f"{name}_decisions.txt"
+    wave_path, decisions_path = folder / f"{name}_wave.txt", folder / f"{name}_decisions.txt"
+    arguments = [str(BINARY), f"+params={name}_params.txt", f"+decisions={decisions_path.name}"]
+    if wave:
+        arguments.append(f"+wave={wave_path.name}")
     try:
-        done = subprocess.run([str(BINARY), f"+params={name}_params.txt", f"+wave={wave.name}",
-                               f"+decisions={decisions.name}"],
-                              cwd=folder, capture_output=True, text=True, timeout=MODEL_LIMIT)
+        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True,
+                              timeout=MODEL_LIMIT)
     except subprocess.TimeoutExpired:
         raise BenchError(f"model ran longer than {MODEL_LIMIT} s") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"model run failed: {done.stderr.strip()[-400:]}")
-    return read_wave(wave, parameters), read_decisions(decisions)
+    counts = printed(done.stdout, ["errors", "bits_checked"], f"{name} run")
+    if counts["bits_checked"] <= 0:
+        raise BenchError(f"{name} run: the checker compared no bits")
+    return (read_wave(wave_path, parameters) if wave else None, read_decisions(decisions_path),
+            int(counts["errors"]), int(counts["bits_checked"]))
 
 
 def read_wave(path, parameters):
@@ -250,7 +260,8 @@ def main(argv):
             unit_interval = 1 / BIT_RATE
             noiseless = dict(parameters, noise_density=0.0,
                              **{f"offset_{k}": 0.0 for k in range(4)})
-            model_mv = 1e3 * model_eye(*run_model(folder, noiseless), pattern, unit_interval)
+            wave, decisions, _, _ = run_model(folder, noiseless)
+            model_mv = 1e3 * model_eye(wave, decisions, pattern, unit_interval)
 
             run_deck("prbs", folder, header, netlist)
             record = prbs_post.read_record(folder / prbs_post.RECORD_NAME)

@@ -56,6 +56,23 @@ def test_prbs7_recurrence():
     assert np.array_equal(bits[n], bits[n - 6] ^ bits[n - 7])
 
 
+def test_prbs15_is_maximal_length():
+    bits = prbs_source.prbs15()
+    assert bits.size == 32767
+    assert np.count_nonzero(bits) == 16384
+    windows = {tuple(np.roll(bits, -n)[:15]) for n in range(0, 32767, 97)}
+    assert len(windows) == len(range(0, 32767, 97))
+    twice = np.tile(bits, 2)
+    n = np.arange(15, twice.size)
+    assert np.array_equal(twice[n], twice[n - 14] ^ twice[n - 15])
+    assert np.max(np.diff(np.flatnonzero(np.diff(twice) != 0))) == 15
+
+
+def test_prbs15_refuses_a_zero_seed():
+    with pytest.raises(ValueError):
+        prbs_source.prbs15(0)
+
+
 def test_prbs7_runs():
     bits = prbs_source.prbs7()
     text = "".join(map(str, np.tile(bits, 2)))
