@@ -9,7 +9,7 @@ RUNS     := build/signoff/margin_receiver.sim
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps sources prbs plots test signoff pending review crossed kickback layouts snapshots pwell clean
+.PHONY: all deps sources prbs plots model test signoff pending review crossed kickback layouts snapshots pwell clean
 
 all: test
 
@@ -37,6 +37,18 @@ plots: deps layouts
 	-$(SIM) ac
 	$(PYTHON) measure/ac_plot.py doc/ac_corners.png \
 	  $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(RUNS).ac/spec/ac/$(corner)/ac.txt)
+
+# ----------------------------------------------------------------------------
+# Real-number lane model
+# ----------------------------------------------------------------------------
+
+MODEL_SOURCES := model/rx_lane_model.sv model/rx_lane_tb.sv model/main.cpp
+
+model:
+	@command -v verilator >/dev/null || { echo "verilator is not installed" >&2; exit 1; }
+	@mkdir -p build/model
+	verilator --cc --exe --build -O2 -j 3 --no-timing --top-module rx_lane_tb \
+	  -CFLAGS -O2 -Mdir build/model $(MODEL_SOURCES)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
