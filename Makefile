@@ -9,7 +9,7 @@ RUNS     := build/signoff/margin_receiver.sim
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps sources prbs plots model test signoff pending review crossed kickback layouts snapshots pwell clean
+.PHONY: all deps sources prbs plots model bathtub sensitivity test signoff pending review crossed kickback layouts snapshots pwell clean
 
 all: test
 
@@ -50,6 +50,13 @@ model:
 	verilator --cc --exe --build -O2 -j 3 --no-timing --top-module rx_lane_tb \
 	  -CFLAGS -O2 -Mdir build/model $(MODEL_SOURCES)
 
+# PRBS15 curves of the model at every corner, recorded in doc/ with their plots
+bathtub: deps layouts model
+	$(PYTHON) model/curves.py bathtub
+
+sensitivity: deps layouts model
+	$(PYTHON) model/curves.py sensitivity
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -59,7 +66,7 @@ test: deps
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
-signoff: layouts
+signoff: layouts model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \

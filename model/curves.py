@@ -18,14 +18,15 @@ from prbs_source import PRBS15_LENGTH, prbs15               # noqa: E402
 
 CONFIG        = "signoff/margin_receiver.toml"
 CORNERS       = ("tt", "ss_hot", "ss_cold", "ff_cold")
-WORK          = bench.ROOT / "build" / "model"
-JOBS          = 4
+WORK          = bench.ROOT / "build" / "curves"
+JOBS          = 6
 UNIT          = 1 / bench.BIT_RATE
 SWING         = 20e-6
 RESPONSIVITY  = 1.0                     # A/W, so that 1 mA of swing is 0 dBm OMA
 OFFSET_SEED   = 1
 PERIODS       = 2                       # the second period is measured, the loop settled by then
 COUNT_PERIODS = 4
+TAIL          = 64                      # bits after the measured period, for late samples
 SHIFTS        = np.arange(-62, 63) * 1e-12
 COUNT_SHIFTS  = np.arange(-60, 61, 15) * 1e-12
 SWINGS        = np.array([4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60, 80, 100]) * 1e-6
@@ -95,7 +96,7 @@ def drawn_offsets(mean, sigma):
 
 def prbs15_run(parameters, folder, name, swing=SWING, shift=0.0, noise=False, offsets=None,
                periods=PERIODS, wave=True):
-    settings = dict(parameters, prbs_order=15, bits=periods * PRBS15_LENGTH, swing_app=swing,
+    settings = dict(parameters, prbs_order=15, bits=periods * PRBS15_LENGTH + TAIL, swing_app=swing,
                     sample_time=parameters["sample_time"] + shift)
     if not noise:
         settings["noise_density"] = 0.0

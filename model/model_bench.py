@@ -205,6 +205,8 @@ def read_wave(path, parameters):
 
 
 def read_decisions(path):
+    if Path(path).is_file() and not Path(path).read_text().strip():
+        raise BenchError(f"{path}: no decisions")
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
