@@ -17,7 +17,9 @@ of the 28 nm design. The TIA output, loaded only by the output inverter and
 RF, made a pole below 1 GHz. Both inner stages therefore carry a
 diode-connected inverter, which sets their gains as ratios of like devices
 and keeps the inner poles above the loop crossover. RF is 5.36 kOhm and the
-dc loop gain 11 to 20 dB over corners.
+dc loop gain 11 to 20 dB over corners. The drawn wiring adds 10 to 12 fF on
+each inner node, so a cap_cmim of about 6 fF across RF restores the loop's
+damping (phase margin 74 to 77 deg on the extracted pair).
 
 2 CTLE
 ------
@@ -25,8 +27,9 @@ dc loop gain 11 to 20 dB over corners.
 The CTLE drives a diode-connected inverter, where the 28 nm design fed the
 slicers through an RC low-pass. Both the degenerated driver and the load
 carry rppd in their sources, so the gain tends to the resistor ratio and
-holds at -3.7 dB over corners. The boost is small (below 1.4 dB), because the
-load's pole sits near the degeneration zero.
+holds at -3.7 dB over corners. The boost is small (0.04 to 0.35 dB over corners
+with both pairs extracted), because the load's pole sits near the
+degeneration zero.
 
 3 DC-cancellation loop
 ----------------------
@@ -50,6 +53,24 @@ bond, and a copy of the sink with its gate at vss loads it like the sink.
 ---------
 
 At 1.14 V and 0 C the StrongARM's input pair has little overdrive at a 0.60
-V common mode. A cap_cmim pushes the tail below ground during evaluation, and
-an RC in the clock buffer delays the precharge edge away from the other
-phases' sampling edges.
+V common mode. A cascoded preamplifier drives the latch, a cap_cmim pushes
+the tail below ground during evaluation, and an RC in the clock buffer
+delays the precharge edge away from the other phases' sampling edges.
+
+6 Well bias
+-----------
+
+The 28 nm design needs no body bias. In SG13G2 the loaded inverter is about
+half as fast at ss_hot as at tt, so an adaptive bias forward biases the
+nwell and an isolated p-well under the TIA and CTLE pairs. A replica
+inverter is compared with a constant-gm reference, and a divider clamps the
+bias at 0.315 vdd. The slow corners rest at the clamp and ff_cold at zero
+bias.
+
+7 Model
+-------
+
+The lane has a real-number SystemVerilog model under Verilator, fitted at
+each corner from the lane's own ac, noise, supply and slicer runs. The 28 nm
+design's timing bathtub and sensitivity were measured on silicon, and here
+they come from that model.
