@@ -36,8 +36,10 @@ SWINGS        = np.array([4, 5, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60, 80, 10
 # Block runs
 # ----------------------------------------------------------------------------
 
-def signoff_sim(bench_name, out, samples=None):
+def signoff_sim(bench_name, out, corner=None, samples=None):
     command = ["signoff", "sim", CONFIG, bench_name, "--out", str(out), "-j", str(JOBS)]
+    if corner:
+        command += ["--corner", corner]
     if samples:
         command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=bench.ROOT, capture_output=True, text=True)
@@ -71,10 +73,16 @@ def read_parameters(path):
     return entries
 
 
-def slicer_offsets(folder):
-    """Mean and sigma of the slicer offset over each corner's mismatch samples."""
+def slicer_offsets(out):
+    """Mean and sigma of the slicer offset over each corner's mismatch samples.
+
+    A mismatch run without --corner covers only the corners of the row that
+    asks for samples, which for the slicer offset is tt alone, so each corner
+    runs on its own, into its own folder.
+    """
     statistics = {}
     for corner in CORNERS:
+        folder = signoff_sim("slicer_offset", out / corner, corner=corner, samples=20)
         values = []
         for log in sorted(folder.glob(f"{corner}_sample_*/run.log")):
             found = re.findall(r"^\s*offset_mv\s*=\s*(\S+)", log.read_text(), flags=re.MULTILINE)
@@ -145,7 +153,7 @@ def counted(parameters, folder, name, offsets, swing=SWING, shift=0.0):
 
 def corner_setup():
     fits = signoff_sim("model_fit", WORK / "fit")
-    offsets = slicer_offsets(signoff_sim("slicer_offset", WORK / "offset", samples=20))
+    offsets = slicer_offsets(WORK / "offset")
     parameters = corner_parameters(fits)
     return parameters, offsets
 

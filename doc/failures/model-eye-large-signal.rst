@@ -1,0 +1,35 @@
+Model eye above the transistors' eye
+====================================
+
+These are `signoff sim` runs of the model bench at the four corners on the
+design of commit 8756af4, drawn pairs extracted. The model's noise-free eye
+at the slicer input lies above the transistors' eye on the same PRBS7 record
+at every corner.
+
+=========  ==========  ================  =========
+Corner     Model, mV   Transistors, mV   Error
+=========  ==========  ================  =========
+tt         15.29       14.02             9.1%
+ss_hot     2.02        0.13              1468%
+ss_cold    -6.11       -8.92             31.5%
+ff_cold    26.93       23.21             16.0%
+=========  ==========  ================  =========
+
+The front-end fit is not the cause. The fitted and the measured ac responses,
+applied to the same periodic PRBS7 current in numpy, give eyes within 0.1 mV
+at tt. Kickback is not the cause either. The run with the clocks held
+(prbs_held at tt, from make kickback on commit 1212033) opens 14.06 mV at
+the same instants, against 14.02 mV clocked.
+
+Against the model's wave, the transistors' wave at tt has a gain of 0.994 and
+a residual of 0.79 mV rms on a 20.7 mV rms signal, most of it between 1 and
+3 GHz. At 4 uApp (a scratch run of the prbs deck at tt with 18 and 22 uA
+levels) the eyes are 2.79 mV and 2.95 mV, an error of 5.8%, so about half the
+tt error grows with the swing. The regression of that residual on the supply
+gives 0.013 V/V at the tone, twice the 0.0059 V/V of the ac run.
+
+The model is linear around the 20 uA operating point, while the inverter
+stages carry a 20 uApp swing at their bandwidth, and the eye is set by the
+few worst patterns of 490 bits, where the residual peaks. No fix has been
+made. At ss_hot the transistors' eye is 0.13 mV, and 15% of it is 20 uV,
+which no model of this lane can resolve until the lane's own eye opens.
