@@ -18,7 +18,8 @@ ff_cold    26.93       23.21             16.0%
 The front-end fit is not the cause. The fitted and the measured ac responses,
 applied to the same periodic PRBS7 current in numpy, give eyes within 0.1 mV
 at tt. Kickback is not the cause either. The run with the clocks held
-(prbs_held at tt, from make kickback on commit 1212033) opens 14.06 mV at
+(prbs_held at tt from make kickback, on circuits and layout unchanged since
+commit b5569ce) opens 14.06 mV at
 the same instants, against 14.02 mV clocked.
 
 Against the model's wave, the transistors' wave at tt has a gain of 0.994 and
