@@ -6,10 +6,12 @@ margin-receiver datasheet
 
 margin-receiver is one 8 Gb/s NRZ optical receiver lane for IHP SG13G2 at
 1.2 V. A 20 fF waveguide photodiode, joined through a 5.5 fF hybrid bond,
-drives a multi-stage inverter TIA. An inverter CTLE follows, and a replica
-TIA and CTLE give the reference, so the four StrongARM slicers see main minus
-replica and supply ripple arrives as common mode. A DC-cancellation loop sinks
-the mean photocurrent at the main TIA input. The slicers sample on four 2 GHz
+drives a multi-stage inverter TIA: an input inverter and two inverter
+post-amplifiers inside one feedback resistor RF, with a local resistor RF2
+around the middle stage. An inverter CTLE follows. A replica TIA and CTLE
+give the reference, so the four StrongARM slicers see main minus replica
+and supply ripple arrives as common mode. A DC-cancellation loop sinks the
+mean photocurrent at the main TIA input. The slicers sample on four 2 GHz
 phases and hold their decisions for a clock period. An adaptive well bias
 forward biases the nwell and the isolated p-well of the TIA and CTLE pairs
 at the slow corners, and both TIAs run from an RC-filtered supply.
@@ -18,11 +20,28 @@ Every figure in this datasheet is marked schematic, extracted or model.
 Schematic figures are ngspice 45 on the hand-written netlists in spice/ with
 estimated wire loads. Extracted figures simulate the C-only extraction of
 both drawn pairs, or of one of them, with the other blocks as schematics.
-The lane rows are extracted in this sense. No model has
-been built. Noise is small-signal .noise only, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+Model figures come from the real-number model of section 7. Noise is
+small-signal .noise only, because ngspice has no periodic noise analysis
+and its devices are silent in transient.
 
-2 Ports
+2 Block diagram
+---------------
+
+The signal path is shown below. The lane has no logic: the decisions leave
+as four CMOS outputs, and the PRBS checkers live in the benches and in the
+model's testbench.
+
+::
+
+   pd --> main TIA ----------> main CTLE ------+-- vp -->+
+    |     (3 inverters, RF, RF2, CF)           |         +-- rx_slicer x4 --> d0..d3
+    |     replica TIA -------> replica CTLE ---+-- vn -->+        ^ clk0..clk3
+    |       25.5 fF cap_cmim dummy, sink copy  |
+    +-- sink <-- degenerated NMOS <-- integrator <-- rhigh/cap_cmim low-pass <-- vp, vn
+                                     (rx_dcoc)
+   rx_well_bias: forward bias of the pairs' nwell and p-well
+
+3 Ports
 -------
 
 The lane's ports are listed in the next table.
@@ -37,7 +56,29 @@ vdd        supply     1.14 to 1.26 V             shared with SerDes logic
 vss        ground     0 V                        also the return of the photodiode
 =========  =========  =========================  ==========================================
 
-3 Blocks
+4 Operating conditions and corners
+----------------------------------
+
+Every row is judged at the four corners of the next table. Slow corners
+take the kit's high resistor and capacitor decks, fast ones the low.
+
+=========  =======  =======  ===========  =============================
+Corner     Process  Supply   Temperature  Resistor and capacitor decks
+=========  =======  =======  ===========  =============================
+tt         tt       1.20 V   27 C         typical
+ss_hot     ss       1.14 V   85 C         high (wcs)
+ss_cold    ss       1.14 V   0 C          high (wcs)
+ff_cold    ff       1.26 V   0 C          low (bcs)
+=========  =======  =======  ===========  =============================
+
+Each run starts from the operating point at 20 uA mean photocurrent. The
+PRBS runs drive four periods of PRBS7 at 8 Gb/s with 20 uApp swing and 20 ps
+edges, with a 30 mVpp 150 MHz tone on the supply behind 0.5 Ohm, and the four
+clock phases through 50 Ohm with 25 ps edges. The crossed corners of
+doc/crossed_runs.txt (process, supply and temperature set against each other)
+are run outside CI.
+
+5 Blocks
 --------
 
 The leaf blocks are listed in the next table, with their supply current at
@@ -69,19 +110,47 @@ rx_well_bias   replica inverter against a constant-gm reference, error     146 u
 =============  ===========================================================  ===========
 
 The TIA and CTLE pairs are drawn by layout/rx_pairs.py, main and replica
-interleaved finger by finger, and pass DRC and LVS
-(doc/layout_rx_tia_pair.png, doc/layout_rx_ctle_pair.png). Every lane bench
-simulates them from their C-only extraction, and the other blocks as
-schematics with the estimated wire loads of spice/rx_lane.spice.
+interleaved finger by finger, with dummies at the row ends and the RF and
+CTLE resistors as matched segments side by side. Both pass DRC and LVS in
+their own configurations (signoff/rx_tia_pair.toml, signoff/rx_ctle_pair.toml).
+The layouts are shown in doc/layout_rx_tia_pair.png and
+doc/layout_rx_ctle_pair.png. Every lane bench simulates them from their
+C-only extraction, and the other blocks as schematics with the estimated
+wire loads of spice/rx_lane.spice. The lane's top level is not drawn.
 
-4 Performance
+6 Performance
 -------------
 
-Every row of the specification is listed in the README's results table,
-with its worst value over the four corners tt (1.2 V, 27 C), ss_hot (1.14 V,
-85 C), ss_cold (1.14 V, 0 C) and ff_cold (1.26 V, 0 C) and whether it is
-met. Those figures are schematic or extracted as the table says, from the
-runs that the README names.
+Every row of the specification, and every own row, is listed in the
+README's results table with its limit, its worst value over the four
+corners, the corner, and whether it is met. The same run gives the figures
+below. The transistor rows there are extracted in the sense of section 1,
+except the slicer's own rows, which are schematic, and the model rows.
+
+The next table summarises the main figures from that run.
+
+====================================  ============  ==================  ==========
+Figure                                Limit         Worst (corner)      Source
+====================================  ============  ==================  ==========
+Transimpedance at 100 MHz             >= 68 dBohm   69.00 (ff_cold)     extracted
+-3 dB bandwidth                       >= 3.5 GHz    1.61 GHz (ss_cold)  extracted
+Peaking                               <= 1.5 dB     0 dB (all)          extracted
+Input-referred noise, 1 MHz to 8 GHz  <= 0.6 uA     0.244 uA (ff_cold)  extracted
+Supply-to-differential gain           <= -20 dB     -38.0 dB (ff_cold)  extracted
+Same, worst of 20 mismatch samples    <= -20 dB     -28.3 dB (ss_cold)  extracted
+Offset at the slicer input, 20 samp.  <= 6 mV       3.82 mV (ss_hot)    extracted
+Slicer offset, sigma of 20 samples    reported      7.86 mV (tt)        schematic
+Bit errors, PRBS7 at 8 Gb/s           0             125 (ss_hot)        extracted
+Power at tt, 8 Gb/s                   <= 24 mW      4.97 mW             extracted
+Model eye against transistors         <= 15%        1468% (ss_hot)      model
+====================================  ============  ==================  ==========
+
+The PRBS run at tt opens an eye of 14.0 mV at the slicer input (best phase)
+and 93 ps around the slicers' own sampling instant, and makes no error in
+490 compared bits (doc/eye_tt.png). The ac response at the four corners is
+plotted in doc/ac_corners.png. The slow corners make errors, and the
+bandwidth row is held by the inverters' speed at ss_cold
+(doc/plan_revision.rst, sections 8.5 and 9).
 
 The benches also print figures that no row judges. The next table holds
 those at tt, from `signoff sim` of each named bench on the design of commit
@@ -105,31 +174,118 @@ Slicer sampling delay, in lane    -43 ps      prbs (probe slicer)
 ================================  ==========  =========================
 
 The slicer_aperture figure is the step time at the 2 kOhm source, so it
-holds the source's time constant; the probe slicer of the PRBS run reads the
+holds the source's time constant. The probe slicer of the PRBS run reads the
 step at the slicer's own input.
 
-5 Verification status
----------------------
+7 Model
+-------
 
-The following were run: `signoff run` on signoff/margin_receiver.toml
-(every lane bench at the four corners with the drawn pairs extracted, 20
-mismatch samples of the offset and supply-rejection benches at every
-corner, the PRBS run at 8 Gb/s at every corner and at 10 Gb/s at tt), on
-signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml (DRC, LVS, and the
-ac, noise and psrr benches on each drawn pair's extraction at the four
-corners), on signoff/pwell_test.toml, the crossed corners of
-doc/crossed_runs.txt and the design-review runs of doc/review_runs.txt,
-both with the drawn pairs extracted.
+7.1 Equations
+~~~~~~~~~~~~~
 
-Junction areas and perimeters of every MOS come from the kit's
-sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the
-finger count ng when as and ad are left at zero. An operating-point dump
-showed as = 0.68 pm^2 and ps = 5.36 um for an NMOS of w = 2 um and ng = 2,
-and a forward-biased body conducts in simulation (1.7 uA peak into both
-wells during start-up, startup bench).
+model/rx_lane_model.sv is a real-number SystemVerilog model of the lane,
+run under Verilator with one time step of 1/32 UI (3.9 ps). Its input
+current i_in is the photocurrent less the sink current plus the input noise.
+The front end is a sum of first-order sections and a pure delay:
 
-The following were not run or are not built: the real-number model, so no
-model figure exists and the model agreement row is open; periodic noise of
-the clocked slicers. The lane top level is not drawn, so the wires between
-blocks stay estimates. The unmet rows stand in signoff/pending with their
-best figures.
+    V_fe(s) = [fe_d + sum_k r_k / (s - p_k)] I_in(s) exp(-s fe_delay)
+
+with complex poles p_k in conjugate pairs, each section discretized exactly
+over one step. The DC-cancellation loop senses the slicer input v through
+the low-pass d v_sense/dt = dc_ws (v - v_sense) and integrates it into the
+sink, d i_sink/dt = (dc_wu / dc_zt0) v_sense, which gives the closed-loop
+high-pass of the lane. The supply tone reaches v through supply_gain. The
+input noise is a seeded Gaussian current with one-sided density
+noise_density. Four slicers sample v on the four phases at sample_time +
+(4 m + k) UI, compare it with their offsets offset_k, and hold the decision
+in an SR latch. The testbench (model/rx_lane_tb.sv) holds its own PRBS7 and
+PRBS15 source and a checker that locks onto the decisions and counts each
+wrong bit once.
+
+7.2 Coefficients
+~~~~~~~~~~~~~~~~
+
+measure/model_fit.py takes the coefficients from the block runs at each
+corner. The loop's dc_zt0, dc_wu and dc_ws come from the ac response from
+10 kHz to 20 MHz, and the front end from a 12-pole vector fit of the ac
+response from 30 MHz to 20 GHz with the loop divided out, its delay the
+best of a 5 ps grid. The noise density makes the noise bench's output noise
+from 1 MHz to 8 GHz through the measured response. The slicer offset is
+the slicer_offset bench's, and its sigma is taken from 20 mismatch samples
+at the corner for the curves of section 8. The next table gives the
+coefficients of the model bench's runs at the four corners (`signoff sim`
+of the model bench on the design of commit 8756af4, drawn pairs extracted).
+
+===========================  =========  =========  =========  =========
+Coefficient                  tt         ss_hot     ss_cold    ff_cold
+===========================  =========  =========  =========  =========
+Front-end gain, dBohm        69.67      70.35      70.00      69.00
+DC loop dc_wu, MHz           0.274      0.199      0.199      0.381
+DC loop dc_ws, MHz           1.107      0.959      0.852      1.371
+Low -3 dB corner, MHz        0.221      0.166      0.162      0.301
+fe_delay, ps                 5          10         15         0
+Worst fit error, %           1.9        2.1        4.1        0.9
+supply_gain at 150 MHz, dB   -44.5      -43.7      -44.1      -43.8
+Input noise, uA rms          0.228      0.221      0.193      0.244
+Slicer offset, nominal, mV   -1.37      -0.59      -0.27      -1.45
+===========================  =========  =========  =========  =========
+
+The poles and residues of each corner are in the model_params.txt of its
+run folder. A short bench, model_fit, runs the same fit without the PRBS
+transient, and the own row model_loop_cutoff holds the model's dc_wu below
+1 MHz. The planted fault tests/faults/integrator_cap_short.patch types the
+integrator capacitor's length as 3.65 um for 36.5 um, which moves dc_wu to
+2.47 MHz at tt and fails that row.
+
+7.3 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench runs the model without noise or offsets on the PRBS7 record
+of the transistor run, runs the transistor lane on it, and compares the two
+vertical eyes at the slicer input at their best phase. The next table gives
+the result of the runs of section 7.2.
+
+=========  ==========  ================  =========  ==========
+Corner     Model, mV   Transistors, mV   Error      Row
+=========  ==========  ================  =========  ==========
+tt         15.29       14.02             9.1%       met
+ss_hot     2.02        0.13              1468%      missed
+ss_cold    -6.11       -8.92             31.5%      missed
+ff_cold    26.93       23.21             16.0%      missed
+=========  ==========  ================  =========  ==========
+
+The model is linear around the operating point and lies 1.3 to 3.7 mV above
+the transistors at every corner. At ss_hot the transistors' eye is nearly
+closed, so no model can meet a relative bound there until the lane's eye
+opens. The analysis is in doc/failures/model-eye-large-signal.rst, and the
+row stands in signoff/pending.
+
+8 Bathtub and sensitivity
+-------------------------
+
+BATHTUB_AND_SENSITIVITY
+
+9 Power
+-------
+
+The lane draws 4.97 mW at tt, 1.2 V, 27 C and 8 Gb/s, from the supply
+current of the PRBS run with the clocks running (extracted pairs). The four
+clock phases are driven by the bench and are not counted.
+
+10 Changes from the 28 nm receiver
+----------------------------------
+
+The lane keeps the 28 nm design's multi-stage TIA, inverter CTLE, DC
+cancellation and four quarter-rate StrongARM slicers. SG13G2's inverter is
+several times slower, so the TIA's inner stages carry diode-connected
+inverter loads, RF drops to 5.36 kOhm with about 6 fF of CF across it, the
+DC loop integrates through an error amplifier, the CTLE drives a
+diode-connected inverter, and an adaptive well bias forward biases the
+pairs at the slow corners. The bandwidth reaches 1.61 to 2.51 GHz against
+the specification's 3.5 GHz. doc/changes_from_28nm.rst gives each change
+with its reason.
+
+11 Verification status
+----------------------
+
+VERIFICATION_STATUS

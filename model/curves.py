@@ -159,7 +159,7 @@ def corner_setup():
 
 
 def bathtub_curves(parameters, statistics):
-    lines, curves = [], {}
+    lines = []
     for corner in CORNERS:
         folder = WORK / "bathtub" / corner
         folder.mkdir(parents=True, exist_ok=True)
@@ -169,8 +169,6 @@ def bathtub_curves(parameters, statistics):
         clean, offset = statistical(parameters[corner], folder, "bathtub", sigma, offsets)
         count = [counted(parameters[corner], folder, "count", offsets, shift=shift)
                  for shift in COUNT_SHIFTS]
-        curves[corner] = (clean, offset, [c[0] for c in count])
-
         lines += [f"corner {corner}",
                   f"noise_sigma_mv        {1e3 * sigma:.4f}",
                   f"offset_mean_mv        {1e3 * mean:.4f}",
@@ -183,11 +181,11 @@ def bathtub_curves(parameters, statistics):
         lines.append("shift_ps  counted     errors  bits")
         lines += [f"{1e12 * s:8.1f}  {c[0]:.3e}  {c[1]:6d}  {c[2]}" for s, c in zip(COUNT_SHIFTS, count)]
         lines.append("")
-    return lines, curves
+    return lines
 
 
 def sensitivity_curves(parameters, statistics):
-    lines, curves = [], {}
+    lines = []
     for corner in CORNERS:
         folder = WORK / "sensitivity" / corner
         folder.mkdir(parents=True, exist_ok=True)
@@ -206,7 +204,6 @@ def sensitivity_curves(parameters, statistics):
             clean_curve.append(clean[0])
             offset_curve.append(offset[0])
             count_curve.append(counted(parameters[corner], folder, "count", offsets, swing, best))
-        curves[corner] = (np.array(clean_curve), np.array(offset_curve), [c[0] for c in count_curve])
 
         def quoted(ratios):
             swing = stat_eye.sensitivity(SWINGS, ratios)
@@ -225,7 +222,55 @@ def sensitivity_curves(parameters, statistics):
                   f"{n[0]:.3e}  {n[1]:6d}  {n[2]}"
                   for w, c, o, n in zip(SWINGS, clean_curve, offset_curve, count_curve)]
         lines.append("")
-    return lines, curves
+    return lines
+
+
+def read_curves(path, kind):
+    """Curves of each corner from a record written by this script.
+
+    Returns, by corner, the statistical x values, the noise-only and the
+    offset ratios, and the counted x values and ratios.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: file not found")
+    stat_header = "shift_ps  ber_noise" if kind == "bathtub" else "swing_uapp"
+    count_header = "shift_ps  counted" if kind == "bathtub" else "swing_uapp"
+    curves, corner, section = {}, None, None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        if line.startswith("corner "):
+            corner = line.split()[1]
+            curves[corner] = ([], [], [], [], [])
+            section = None
+            continue
+        if line.startswith(stat_header):
+            section = "stat"
+            continue
+        if line.startswith(count_header):
+            section = "count"
+            continue
+        if corner is None or not line.lstrip()[0] in "-0123456789":
+            section = None if line.startswith(("shift", "swing")) else section
+            continue
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: not a row of numbers") from None
+        x_stat, clean, offset, x_count, count = curves[corner]
+        if kind == "bathtub" and section == "stat" and len(fields) == 3:
+            x_stat.append(fields[0]), clean.append(fields[1]), offset.append(fields[2])
+        elif kind == "bathtub" and section == "count" and len(fields) == 4:
+            x_count.append(fields[0]), count.append(fields[1])
+        elif kind == "sensitivity" and section == "stat" and len(fields) == 7:
+            x_stat.append(fields[0]), clean.append(fields[2]), offset.append(fields[3])
+            x_count.append(fields[0]), count.append(fields[4])
+        else:
+            raise BenchError(f"{path}, line {number}: unexpected row")
+    if not curves or any(len(values[0]) == 0 or len(values[3]) == 0 for values in curves.values()):
+        raise BenchError(f"{path}: a corner has no curve")
+    return {corner: tuple(np.array(values) for values in entries) for corner, entries in curves.items()}
 
 
 def plot(kind, curves, path):
@@ -235,12 +280,14 @@ def plot(kind, curves, path):
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     floor = 1e-16
-    for corner, (clean, offset, count) in curves.items():
-        x = 1e12 * SHIFTS if kind == "bathtub" else 1e6 * SWINGS
-        line, = axes.semilogy(x, np.clip(offset, floor, 1), label=f"{corner}, offsets")
-        axes.semilogy(x, np.clip(clean, floor, 1), ":", color=line.get_color(), label=f"{corner}, noise only")
-        xc = 1e12 * COUNT_SHIFTS if kind == "bathtub" else 1e6 * SWINGS
-        axes.semilogy(xc, np.clip(count, floor, 1), "o", color=line.get_color(), markersize=3)
+    for corner, (x_stat, clean, offset, x_count, count) in curves.items():
+        line, = axes.semilogy(x_stat, np.clip(offset, floor, 1), label=f"{corner}, offsets")
+        axes.semilogy(x_stat, np.clip(clean, floor, 1), ":", color=line.get_color(),
+                      label=f"{corner}, noise only")
+
+        # a count of zero has no place on a log axis
+        seen = count > 0
+        axes.semilogy(x_count[seen], count[seen], "o", color=line.get_color(), markersize=3)
     axes.axhline(stat_eye.TARGET, color="grey", linewidth=0.8)
     axes.set_ylim(floor, 1)
     if kind == "bathtub":
@@ -258,10 +305,20 @@ def plot(kind, curves, path):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("bathtub", "sensitivity"):
-        print("usage: curves.py bathtub|sensitivity", file=sys.stderr)
+    replot = len(argv) == 3 and argv[1] == "plot"
+    if not replot and len(argv) != 2 or argv[-1] not in ("bathtub", "sensitivity"):
+        print("usage: curves.py [plot] bathtub|sensitivity", file=sys.stderr)
         return 2
-    kind = argv[1]
+    kind = argv[-1]
+    record = bench.ROOT / "doc" / f"{kind}.txt"
+    if replot:
+        try:
+            plot(kind, read_curves(record, kind), record.with_suffix(".png"))
+        except BenchError as error:
+            print(f"curves: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     header = [f"# Written by 'make {kind}' from the lane model, PRBS15 at 8 Gb/s, fitted at each corner",
               "# from signoff sim runs of model_fit (drawn pairs extracted) and of slicer_offset",
               "# (20 mismatch samples). Statistical ratios use the model's own noise sigma; counted",
@@ -269,12 +326,12 @@ def main(argv):
     try:
         parameters, statistics = corner_setup()
         make = bathtub_curves if kind == "bathtub" else sensitivity_curves
-        lines, curves = make(parameters, statistics)
+        lines = make(parameters, statistics)
     except (BenchError, fit.FitError, stat_eye.EyeError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
-    (bench.ROOT / "doc" / f"{kind}.txt").write_text("\n".join(header + lines) + "\n")
-    plot(kind, curves, bench.ROOT / "doc" / f"{kind}.png")
+    record.write_text("\n".join(header + lines) + "\n")
+    plot(kind, read_curves(record, kind), record.with_suffix(".png"))
     return 0
 
 

@@ -102,6 +102,7 @@ The project needs these tools, which the machine image provides:
 | ngspice 45 | every simulation, one thread a run |
 | IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | device models (PSP, r3_cmc) |
 | Python 3 with numpy, scipy, matplotlib and pytest | measurements, plots and their tests, pinned in requirements.txt |
+| Verilator 5 and g++ | builds the real-number lane model (model/) into build/model/Vrx_lane_tb |
 | KLayout 0.30 with the kit's PCells (SG13_dev) | draws the TIA and CTLE pairs and the p-well test cell, and their PNG snapshots |
 | GNU make, patch, rsync | the targets below, planted faults, the copy of the locked limits |
 
@@ -123,8 +124,12 @@ snapshots` (doc/layout_rx_tia_pair.png and doc/layout_rx_ctle_pair.png),
 (doc/ac_corners.png), `make review` (the design-review runs, recorded in
 doc/review_runs.txt), `make crossed` (each block's shortest bench at
 corners that cross the locked ones, recorded in doc/crossed_runs.txt),
-`make kickback` (the slicer kickback at tt) and `make sources` (regenerates
-the PRBS and probe source files from measure/prbs_source.py). A single bench at a single corner runs with
+`make kickback` (the slicer kickback at tt), `make sources` (regenerates
+the PRBS and probe source files from measure/prbs_source.py), `make model`
+(the Verilator build of the lane model), and `make bathtub` and `make
+sensitivity` (the model's PRBS15 curves at every corner, recorded in
+doc/bathtub.txt and doc/sensitivity.txt with their plots, about 20 minutes
+each). A single bench at a single corner runs with
 `signoff sim signoff/margin_receiver.toml BENCH --corner tt`.
 
 ## 4 Repository
@@ -134,7 +139,8 @@ the PRBS and probe source files from measure/prbs_source.py). A single bench at 
 | spice/ | one leaf block a file, and rx_lane.spice, the top level with wire loads |
 | layout/ | the klayout.db scripts of the drawn pairs and the p-well test cell, and the snapshot script |
 | bench/ | ngspice decks and the include files they share |
-| measure/ | PRBS source generator, PRBS post measurement, kickback analysis, plots |
+| measure/ | PRBS source generator, PRBS post measurement, kickback analysis, model fit, statistical eye, plots |
+| model/ | real-number SystemVerilog lane model and testbench, Verilator harness, model bench and curve driver |
 | signoff/ | configurations (lane models, drawn TIA pair, drawn CTLE pair, p-well test cell), copied locked limits, pending list |
 | review/ | the crossed corners, a configuration outside CI |
 | tests/ | pytest tests, cases/ for own inputs, faults/ for planted fault patches |
