@@ -39,30 +39,26 @@ PAIRS_PER_LINE = 8
 BENCH_DIR = Path(__file__).resolve().parent.parent / "bench"
 
 
-def prbs7(seed=PRBS7_SEED):
-    """One period of PRBS7, x^7 + x^6 + 1, as 0/1 values."""
-    if not 0 < seed < 2**7:
-        raise ValueError(f"PRBS7 seed must be a non-zero 7-bit value, got {seed}")
+def maximal_sequence(order, seed):
+    """One period of the PRBS of x^order + x^(order-1) + 1, as 0/1 values."""
+    if not 0 < seed < 2**order:
+        raise ValueError(f"PRBS{order} seed must be a non-zero {order}-bit value, got {seed}")
     state = seed
-    bits = np.empty(PRBS7_LENGTH, dtype=np.uint8)
-    for n in range(PRBS7_LENGTH):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
+    mask = 2**order - 1
+    bits = np.empty(mask, dtype=np.uint8)
+    for n in range(mask):
+        feedback = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
         bits[n] = feedback
-        state = ((state << 1) | feedback) & 0x7F
+        state = ((state << 1) | feedback) & mask
     return bits
+
+
+def prbs7(seed=PRBS7_SEED):
+    return maximal_sequence(7, seed)
 
 
 def prbs15(seed=PRBS15_SEED):
-    """One period of PRBS15, x^15 + x^14 + 1, as 0/1 values, for the model."""
-    if not 0 < seed < 2**15:
-        raise ValueError(f"PRBS15 seed must be a non-zero 15-bit value, got {seed}")
-    state = seed
-    bits = np.empty(PRBS15_LENGTH, dtype=np.uint8)
-    for n in range(PRBS15_LENGTH):
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        bits[n] = feedback
-        state = ((state << 1) | feedback) & 0x7FFF
-    return bits
+    return maximal_sequence(15, seed)
 
 
 def pwl_points(bits, unit_interval, edge=EDGE):

@@ -158,14 +158,18 @@ def corner_setup():
     return parameters, offsets
 
 
+def corner_impairments(parameters, statistics, corner, kind):
+    """Run folder, offset statistics, drawn offsets and noise sigma of a corner."""
+    folder = WORK / kind / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    mean, spread = statistics[corner]
+    return folder, mean, spread, drawn_offsets(mean, spread), noise_sigma(parameters[corner], folder)
+
+
 def bathtub_curves(parameters, statistics):
     lines = []
     for corner in CORNERS:
-        folder = WORK / "bathtub" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        mean, spread = statistics[corner]
-        offsets = drawn_offsets(mean, spread)
-        sigma = noise_sigma(parameters[corner], folder)
+        folder, mean, spread, offsets, sigma = corner_impairments(parameters, statistics, corner, "bathtub")
         clean, offset = statistical(parameters[corner], folder, "bathtub", sigma, offsets)
         count = [counted(parameters[corner], folder, "count", offsets, shift=shift)
                  for shift in COUNT_SHIFTS]
@@ -187,11 +191,7 @@ def bathtub_curves(parameters, statistics):
 def sensitivity_curves(parameters, statistics):
     lines = []
     for corner in CORNERS:
-        folder = WORK / "sensitivity" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        mean, spread = statistics[corner]
-        offsets = drawn_offsets(mean, spread)
-        sigma = noise_sigma(parameters[corner], folder)
+        folder, _, _, offsets, sigma = corner_impairments(parameters, statistics, corner, "sensitivity")
 
         # the best phase of the 20 uApp eye with offsets serves every swing
         _, offset = statistical(parameters[corner], folder, "phase", sigma, offsets)
