@@ -261,6 +261,52 @@ def front_gain(poles, residues, direct):
 
 
 # ----------------------------------------------------------------------------
+# Supply modulation
+# ----------------------------------------------------------------------------
+# The tone s(t) = A sin(2 pi f t) moves the front end's gain and delay:
+#   v(t) = (1 + kg s(t - lag)) v0(t - kd s(t - lag)) + ka s(t - lag)
+# which for small s is v0 + s (kg v0 - kd v0') + ka s. A sine photocurrent
+# gives v0 and v0' from one carrier fit.
+
+MODULATION_START = 4e-9
+MODULATION_STEP  = 1e-12
+LAGS             = 50
+
+
+def supply_modulation(time, differential, tone_amplitude, tone_frequency, carrier_frequency,
+                      start=MODULATION_START):
+    """Gain (1/V) and delay (s/V) per volt of supply, the additive gain (V/V),
+    and the lag of the modulation behind the tone."""
+    time, differential = np.asarray(time), np.asarray(differential)
+    if time.size != differential.size or time.size < 2:
+        raise FitError("modulation record needs one value for each time point")
+    if time[-1] - start < 2 / tone_frequency:
+        raise FitError(f"modulation record holds less than two tone periods after {start:g} s")
+    grid = np.arange(start, time[-1], MODULATION_STEP)
+    wave = np.interp(grid, time, differential)
+
+    omega = 2 * np.pi * carrier_frequency
+    carrier = np.column_stack((np.sin(omega * grid), np.cos(omega * grid), np.ones(grid.size)))
+    a, b, c = np.linalg.lstsq(carrier, wave, rcond=None)[0]
+    steady = a * np.sin(omega * grid) + b * np.cos(omega * grid)
+    slope = omega * (a * np.cos(omega * grid) - b * np.sin(omega * grid))
+    residual = wave - steady - c
+
+    # a lag of half a tone period is the same fit with both signs turned, so
+    # the lag is searched over half a period
+    best = None
+    for lag in np.arange(LAGS) / (2 * LAGS * tone_frequency):
+        tone = tone_amplitude * np.sin(2 * np.pi * tone_frequency * (grid - lag))
+        terms = np.column_stack((tone * steady, tone * slope, tone, np.ones(grid.size)))
+        coefficients = np.linalg.lstsq(terms, residual, rcond=None)[0]
+        error = float(np.std(residual - terms @ coefficients))
+        if best is None or error < best[0]:
+            best = (error, float(lag), coefficients)
+    _, lag, (gain, delay, additive, _) = best
+    return float(gain), float(-delay), float(additive), lag
+
+
+# ----------------------------------------------------------------------------
 # Noise and slicer offset
 # ----------------------------------------------------------------------------
 

@@ -305,33 +305,30 @@ def plot(kind, curves, path):
 
 
 def main(argv):
-    replot = len(argv) == 3 and argv[1] == "plot"
-    if not replot and len(argv) != 2 or argv[-1] not in ("bathtub", "sensitivity"):
-        print("usage: curves.py [plot] bathtub|sensitivity", file=sys.stderr)
+    kinds = ("bathtub", "sensitivity")
+    replot = len(argv) >= 3 and argv[1] == "plot"
+    asked = argv[2:] if replot else argv[1:]
+    if not asked or any(kind not in kinds for kind in asked) or len(set(asked)) != len(asked):
+        print("usage: curves.py [plot] bathtub|sensitivity ...", file=sys.stderr)
         return 2
-    kind = argv[-1]
-    record = bench.ROOT / "doc" / f"{kind}.txt"
-    if replot:
-        try:
-            plot(kind, read_curves(record, kind), record.with_suffix(".png"))
-        except BenchError as error:
-            print(f"curves: {error}", file=sys.stderr)
-            return 1
-        return 0
-
-    header = [f"# Written by 'make {kind}' from the lane model, PRBS15 at 8 Gb/s, fitted at each corner",
-              "# from signoff sim runs of model_fit (drawn pairs extracted) and of slicer_offset",
-              "# (20 mismatch samples). Statistical ratios use the model's own noise sigma; counted",
-              "# ones run the model with noise and the drawn slicer offsets. Do not edit.", ""]
+    records = {kind: bench.ROOT / "doc" / f"{kind}.txt" for kind in asked}
     try:
-        parameters, statistics = corner_setup()
-        make = bathtub_curves if kind == "bathtub" else sensitivity_curves
-        lines = make(parameters, statistics)
+        if not replot:
+            # both curves can share one set of block runs
+            parameters, statistics = corner_setup()
+            for kind, record in records.items():
+                make = bathtub_curves if kind == "bathtub" else sensitivity_curves
+                header = [f"# Written by model/curves.py {kind} ('make {kind}') from the lane model, PRBS15",
+                          "# at 8 Gb/s, fitted at each corner from signoff sim runs of model_fit (drawn pairs",
+                          "# extracted) and of slicer_offset (20 mismatch samples). Statistical ratios use the",
+                          "# model's own noise sigma; counted ones run the model with noise and the drawn",
+                          "# slicer offsets. Do not edit.", ""]
+                record.write_text("\n".join(header + make(parameters, statistics)) + "\n")
+        for kind, record in records.items():
+            plot(kind, read_curves(record, kind), record.with_suffix(".png"))
     except (BenchError, fit.FitError, stat_eye.EyeError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
-    record.write_text("\n".join(header + lines) + "\n")
-    plot(kind, read_curves(record, kind), record.with_suffix(".png"))
     return 0
 
 

@@ -21,6 +21,7 @@ BINARY        = ROOT / "build" / "model" / "Vrx_lane_tb"
 BIT_RATE      = 8e9
 STEPS_PER_UI  = 32
 TONE          = (15e-3, 150e6)          # amplitude and frequency of the PRBS decks' supply tone
+CARRIER       = 1.5e9                   # sine photocurrent of the supply-modulation deck
 START_UP      = prbs_post.START_UP
 NGSPICE_LIMIT = 1800                    # s, the PRBS deck takes about five minutes
 MODEL_LIMIT   = 300
@@ -72,6 +73,17 @@ def run_deck(name, folder, header, netlist):
     return log
 
 
+def read_supply_record(path):
+    """Time and differential voltage of the supply-modulation run."""
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: expected at least 100 rows of time and voltage")
+    return table[:, 0], table[:, 1]
+
+
 def printed(log, names, source):
     values = {}
     for name in names:
@@ -111,6 +123,8 @@ def fit_corner(folder, header, netlist):
     frequency, response = fit.read_response(folder / "model_ac.txt")
 
     noise = printed(run_deck("noise", folder, header, netlist), ["in_rms_ua"], "noise")
+    run_deck("model_supply", folder, header, netlist)
+    modulation = fit.supply_modulation(*read_supply_record(folder / "model_supply.txt"), *TONE, CARRIER)
     offset = printed(run_deck("slicer_offset", folder, header, netlist), ["offset_mv"], "slicer_offset")
 
     loop = fit.fit_loop(frequency, response)
@@ -120,6 +134,10 @@ def fit_corner(folder, header, netlist):
                          f"at most {100 * fit.FIT_LIMIT:g}% allowed")
     gain = fit.front_gain(poles, residues, direct)
     unit_interval = 1 / BIT_RATE
+
+    # The delay holds the swing that the tone gives it, so that the modulated
+    # delay never turns negative. A fixed extra delay moves no eye.
+    delay += abs(modulation[1]) * TONE[0]
 
     parameters = {
         "dt":             unit_interval / STEPS_PER_UI,
@@ -135,6 +153,9 @@ def fit_corner(folder, header, netlist):
         "dc_wu":          loop[1],
         "dc_ws":          loop[2],
         "supply_gain":    supply,
+        "supply_gain_mod":  modulation[0],
+        "supply_delay_mod": modulation[1],
+        "supply_lag":       modulation[3],
         "tone_amplitude": TONE[0],
         "tone_freq":      TONE[1],
         "noise_density":  fit.noise_density(noise["in_rms_ua"] * 1e-6, frequency, response),
@@ -154,6 +175,8 @@ def fit_corner(folder, header, netlist):
         "delay_ps":         delay * 1e12,
         "fit_error_pct":    100 * error,
         "supply_gain_db":   20 * np.log10(supply),
+        "gain_mod_per_v":   modulation[0],
+        "delay_mod_ps_v":   modulation[1] * 1e12,
         "noise_ua":         noise["in_rms_ua"],
         "slicer_offset_mv": offset["offset_mv"],
     }

@@ -86,7 +86,11 @@ module rx_lane_model
   real    drive_re  [MAX_POLES];
   real    drive_im  [MAX_POLES];
   real    weight    [MAX_POLES];
-  int     delay_steps;
+  real    delay_steps;
+  int     delay_span;
+  real    gain_modulation;
+  real    delay_modulation;
+  int     lag_steps;
 
   real    loop_gain;
   real    sense_decay;
@@ -107,6 +111,7 @@ module rx_lane_model
   real             sense;
   real             v_before;
   real             delay_line [];
+  real             supply_line [];
   longint          step;
   longint          sample_index;
   longint unsigned rng_state;
@@ -159,6 +164,7 @@ module rx_lane_model
     real    dc_zt0;
     real    dc_ws;
     real    fe_delay;
+    real    lag;
     real    noise_density;
     longint pole_count;
 
@@ -203,8 +209,21 @@ module rx_lane_model
     fe_delay = param_real("fe_delay");
     if (fe_delay < 0.0 || fe_delay / dt > 1.0e7)
       fail("fe_delay must lie between 0 and 1e7 steps");
-    delay_steps = int'(fe_delay / dt);
-    delay_line  = new[delay_steps + 1];
+    delay_steps = fe_delay / dt;
+
+    // supply modulation of gain and delay, behind the supply by its lag
+    gain_modulation  = param_real("supply_gain_mod");
+    delay_modulation = param_real("supply_delay_mod");
+    lag              = param_real("supply_lag");
+    if (lag < 0.0 || lag / dt > 1.0e7)
+      fail("supply_lag must lie between 0 and 1e7 steps");
+    lag_steps   = int'(lag / dt);
+    supply_line = new[lag_steps + 1];
+    foreach (supply_line[n]) supply_line[n] = 0.0;
+
+    // The line holds the delay and its swing for a supply of up to 0.1 V.
+    delay_span = int'(delay_steps + 0.1 * (delay_modulation < 0.0 ? -delay_modulation : delay_modulation) / dt) + 3;
+    delay_line = new[delay_span];
     foreach (delay_line[n]) delay_line[n] = 0.0;
 
     // DC-cancellation loop
@@ -246,6 +265,13 @@ module rx_lane_model
     sample_instant = 0.0;
   end
 
+  // front end at an earlier step, zero before the run
+  function automatic real line_at(longint index);
+    if (index < 0)
+      return 0.0;
+    return delay_line[index % delay_span];
+  endfunction
+
   // ----------------------------------------------------------------------------
   // One step
   // ----------------------------------------------------------------------------
@@ -257,6 +283,10 @@ module rx_lane_model
     real    position;
     real    level;
     real    next_re;
+    real    lagged;
+    real    behind;
+    real    fraction;
+    longint oldest;
     int     slicer;
 
     // input current over the step
@@ -269,9 +299,20 @@ module rx_lane_model
     for (int k = 0; k < poles; k++)
       fe += weight[k] * (res_re[k] * x_re[k] - res_im[k] * x_im[k]);
 
-    // pure delay and supply tone
-    delay_line[step % (delay_steps + 1)] = fe;
-    v_now = delay_line[(step + 1) % (delay_steps + 1)] + supply_gain * supply;
+    // supply behind its lag
+    supply_line[step % (lag_steps + 1)] = supply;
+    lagged = supply_line[(step + 1) % (lag_steps + 1)];
+
+    // delay moved by the supply, read between stored steps
+    delay_line[step % delay_span] = fe;
+    behind = delay_steps + delay_modulation * lagged / dt;
+    if (behind < 0.0 || behind > real'(delay_span - 2))
+      fail($sformatf("supply of %g V moves the delay outside its line", lagged));
+    oldest   = step - longint'($floor(behind)) - 1;
+    fraction = real'(step) - behind - real'(oldest);
+    v_now = (1.0 + gain_modulation * lagged)
+            * (line_at(oldest) + fraction * (line_at(oldest + 1) - line_at(oldest)))
+            + supply_gain * supply;
 
     // slicers, v interpolated between the last two steps
     strobe <= '0;

@@ -151,3 +151,35 @@ def test_read_response_refuses_garbled_input(tmp_path, garble):
         write_table(path, FREQUENCY[::-1], front()[::-1])
     with pytest.raises(fit.FitError):
         fit.read_response(path)
+
+
+# ----------------------------------------------------------------------------
+# Supply modulation
+# ----------------------------------------------------------------------------
+
+def modulated(gain=1.0, delay=300e-12, additive=0.01, lag=280e-12, end=30e-9):
+    time = np.arange(0, end, 2e-12)
+    tone = 0.015 * np.sin(2 * np.pi * 150e6 * (time - lag))
+    shifted = time - 25e-12 - delay * tone
+    wave = (1 + gain * tone) * 0.02 * np.sin(2 * np.pi * 1.5e9 * shifted) + additive * tone
+    return time, wave
+
+
+def test_supply_modulation_recovers_gain_delay_and_lag():
+    gain, delay, additive, lag = fit.supply_modulation(*modulated(), 0.015, 150e6, 1.5e9)
+    assert gain == pytest.approx(1.0, rel=0.03)
+    assert delay == pytest.approx(300e-12, rel=0.03)
+    assert additive == pytest.approx(0.01, rel=0.03)
+    assert lag == pytest.approx(280e-12, abs=40e-12)
+
+
+def test_supply_modulation_keeps_the_signs():
+    gain, delay, _, _ = fit.supply_modulation(*modulated(gain=-0.5, delay=-150e-12, lag=1e-9),
+                                              0.015, 150e6, 1.5e9)
+    assert gain == pytest.approx(-0.5, rel=0.05)
+    assert delay == pytest.approx(-150e-12, rel=0.05)
+
+
+def test_supply_modulation_refuses_a_short_record():
+    with pytest.raises(fit.FitError):
+        fit.supply_modulation(*modulated(end=12e-9), 0.015, 150e6, 1.5e9)

@@ -44,6 +44,9 @@ BASE = {
     "dc_wu":          1.0,
     "dc_ws":          2 * np.pi * 2e6,
     "supply_gain":    0.0,
+    "supply_gain_mod":  0.0,
+    "supply_delay_mod": 0.0,
+    "supply_lag":       0.0,
     "tone_amplitude": 15e-3,
     "tone_freq":      150e6,
     "noise_density":  0.0,
@@ -211,14 +214,60 @@ def test_direct_term(lane_binary, tmp_path):
     assert np.allclose(middle, levels, rtol=0, atol=1e-9)
 
 
-@pytest.mark.parametrize("delay, steps", [(100e-12, 26), (99e-12, 25), (250e-12, 64)])
-def test_delay_shifts_wave(lane_binary, tmp_path, delay, steps):
+def test_delay_of_whole_steps_shifts_wave(lane_binary, tmp_path):
     plain = run_lane(lane_binary, tmp_path, fe_delay=0.0).v
-    delayed = run_lane(lane_binary, tmp_path, fe_delay=delay).v
-    assert np.all(delayed[:steps] == 0)
-    assert np.allclose(delayed[steps:], plain[:-steps], rtol=0, atol=1e-9)
+    delayed = run_lane(lane_binary, tmp_path, fe_delay=64 * DT).v
+    assert np.all(delayed[:64] == 0)
+    assert np.allclose(delayed[64:], plain[:-64], rtol=0, atol=1e-9)
     misfit = [np.max(np.abs(delayed[shift:] - plain[:plain.size - shift])) for shift in range(80)]
-    assert int(np.argmin(misfit)) == steps
+    assert int(np.argmin(misfit)) == 64
+
+
+# The wave file holds six digits, so values built from it agree to 1e-7 V or so.
+
+def test_fractional_delay_interpolates(lane_binary, tmp_path):
+    # 25.6 steps lie 0.4 of the way from 26 steps back towards 25
+    plain = run_lane(lane_binary, tmp_path, fe_delay=0.0).v
+    delayed = run_lane(lane_binary, tmp_path, fe_delay=25.6 * DT).v
+    expected = 0.4 * plain[1:-25] + 0.6 * plain[:-26]
+    assert np.allclose(delayed[26:], expected, rtol=0, atol=1e-7)
+
+
+# ----------------------------------------------------------------------------
+# Supply modulation
+# ----------------------------------------------------------------------------
+
+def ripple(steps, lag_steps=0):
+    n = np.arange(steps) - lag_steps
+    return np.where(n >= 0, BASE["tone_amplitude"] * np.sin(2 * np.pi * BASE["tone_freq"] * n * DT), 0.0)
+
+
+def test_supply_modulates_gain_behind_its_lag(lane_binary, tmp_path):
+    plain = run_lane(lane_binary, tmp_path, **CLEAN).v
+    modulated = run_lane(lane_binary, tmp_path, **CLEAN, supply_gain_mod=2.0, supply_lag=40 * DT).v
+    expected = (1 + 2.0 * ripple(plain.size, 40)) * plain
+    assert np.allclose(modulated, expected, rtol=0, atol=1e-7)
+    wrong_lag = (1 + 2.0 * ripple(plain.size, 0)) * plain
+    assert np.max(np.abs(modulated - wrong_lag)) > 1e-5
+
+
+def test_supply_modulates_delay(lane_binary, tmp_path):
+    # 300 ps/V on a 15 mV tone swings the delay by 4.5 ps about its 10 steps
+    base = 10 * DT
+    plain = run_lane(lane_binary, tmp_path, **CLEAN, fe_delay=base).v
+    modulated = run_lane(lane_binary, tmp_path, **CLEAN, fe_delay=base, supply_delay_mod=300e-12).v
+    steps = np.arange(plain.size)
+    wanted = steps - 300e-12 * ripple(plain.size) / DT
+    expected = np.interp(wanted, steps, plain, left=0.0)
+    assert np.allclose(modulated, expected, rtol=0, atol=2e-7)
+    assert np.max(np.abs(modulated - plain)) > 1e-4
+
+
+def test_delay_modulation_beyond_the_line_stops_the_run(lane_binary, tmp_path):
+    params = write_params(tmp_path / "lane.params", {**BASE, "supply_delay_mod": 300e-12})
+    result = run_status(lane_binary, f"+params={params}")
+    assert result.returncode != 0
+    assert "delay" in result.stderr
 
 
 # ----------------------------------------------------------------------------
