@@ -186,15 +186,20 @@ step at the slicer's own input.
 model/rx_lane_model.sv is a real-number SystemVerilog model of the lane,
 run under Verilator with one time step of 1/32 UI (3.9 ps). Its input
 current i_in is the photocurrent less the sink current plus the input noise.
-The front end is a sum of first-order sections and a pure delay:
+The front end is a sum of first-order sections:
 
-    V_fe(s) = [fe_d + sum_k r_k / (s - p_k)] I_in(s) exp(-s fe_delay)
+    V_fe(s) = [fe_d + sum_k r_k / (s - p_k)] I_in(s)
 
 with complex poles p_k in conjugate pairs, each section discretized exactly
-over one step. The DC-cancellation loop senses the slicer input v through
-the low-pass d v_sense/dt = dc_ws (v - v_sense) and integrates it into the
-sink, d i_sink/dt = (dc_wu / dc_zt0) v_sense, which gives the closed-loop
-high-pass of the lane. The supply tone reaches v through supply_gain. The
+over one step. The supply tone s(t) moves the front end's gain and delay,
+behind the supply by supply_lag:
+
+    v(t) = (1 + supply_gain_mod s_l(t)) v_fe(t - fe_delay - supply_delay_mod s_l(t)) + supply_gain s(t)
+
+with s_l(t) = s(t - supply_lag), the delayed wave read between steps. The
+DC-cancellation loop senses v through the low-pass d v_sense/dt = dc_ws
+(v - v_sense) and integrates it into the sink, d i_sink/dt = (dc_wu /
+dc_zt0) v_sense, which gives the closed-loop high-pass of the lane. The
 input noise is a seeded Gaussian current with one-sided density
 noise_density. Four slicers sample v on the four phases at sample_time +
 (4 m + k) UI, compare it with their offsets offset_k, and hold the decision
@@ -205,37 +210,56 @@ wrong bit once.
 7.2 Coefficients
 ~~~~~~~~~~~~~~~~
 
-measure/model_fit.py takes the coefficients from the block runs at each
-corner. The loop's dc_zt0, dc_wu and dc_ws come from the ac response from
-10 kHz to 20 MHz, and the front end from a 12-pole vector fit of the ac
-response from 30 MHz to 20 GHz with the loop divided out, its delay the
-best of a 5 ps grid. The noise density makes the noise bench's output noise
-from 1 MHz to 8 GHz through the measured response. The slicer offset is
-the slicer_offset bench's, and its sigma is taken from 20 mismatch samples
-at the corner for the curves of section 8. The next table gives the
-coefficients of the model bench's runs at the four corners (`signoff sim`
-of the model bench on the design of commit 8756af4, drawn pairs extracted).
+measure/model_fit.py takes the coefficients from block runs at each
+corner, made by the model bench itself:
 
-===========================  =========  =========  =========  =========
-Coefficient                  tt         ss_hot     ss_cold    ff_cold
-===========================  =========  =========  =========  =========
-Front-end gain, dBohm        69.67      70.35      70.00      69.00
-DC loop dc_wu, MHz           0.274      0.199      0.199      0.381
-DC loop dc_ws, MHz           1.107      0.959      0.852      1.371
-Low -3 dB corner, MHz        0.221      0.166      0.162      0.301
-fe_delay, ps                 5          10         15         0
-Worst fit error, %           1.9        2.1        4.1        0.9
-supply_gain at 150 MHz, dB   -44.5      -43.7      -44.1      -43.8
-Input noise, uA rms          0.228      0.221      0.193      0.244
-Slicer offset, nominal, mV   -1.37      -0.59      -0.27      -1.45
-===========================  =========  =========  =========  =========
+- dc_zt0, dc_wu and dc_ws from the lane's ac response from 10 kHz to 20 MHz
+  (bench/model_ac.sp);
+- the poles, residues and fe_delay from a 12-pole vector fit of the same
+  response from 30 MHz to 20 GHz with the loop divided out, the delay being
+  the best of a 5 ps grid;
+- supply_gain from an ac run of the supply at 150 MHz;
+- supply_gain_mod, supply_delay_mod and supply_lag from a 30 ns transient
+  of the lane with a 1.5 GHz sine photocurrent of 20 uApp and the supply
+  tone (bench/model_supply.sp), by a least-squares fit of the carrier's
+  modulation;
+- noise_density from the noise bench, so that the model's output noise from
+  1 MHz to 8 GHz equals the bench's through the measured response;
+- the slicer offset from the slicer_offset bench, and for the curves of
+  section 8 its mean and sigma over 20 mismatch samples at the corner.
 
-The poles and residues of each corner are in the model_params.txt of its
-run folder. A short bench, model_fit, runs the same fit without the PRBS
-transient, and the own row model_loop_cutoff holds the model's dc_wu below
-1 MHz. The planted fault tests/faults/integrator_cap_short.patch types the
-integrator capacitor's length as 3.65 um for 36.5 um, which moves dc_wu to
-2.47 MHz at tt and fails that row.
+An ac run at a second supply cannot give the modulation, because the well
+bias and the DC loop follow a slow supply step but not the tone. The model
+adds the delay swing of the tone to fe_delay, so that the modulated delay
+never turns negative. The next table gives the coefficients of the model
+bench's runs at the four corners (`signoff sim` of the model bench on the
+design of commit 555e09f, drawn pairs extracted).
+
+============================  =========  =========  =========  =========
+Coefficient                   tt         ss_hot     ss_cold    ff_cold
+============================  =========  =========  =========  =========
+Front-end gain, dBohm         69.67      70.35      70.00      69.00
+DC loop dc_wu, MHz            0.274      0.199      0.199      0.381
+DC loop dc_ws, MHz            1.107      0.959      0.852      1.371
+Low -3 dB corner, MHz         0.221      0.166      0.162      0.301
+Worst fit error, %            1.9        2.1        4.1        0.9
+fe_delay with reserve, ps     10.6       18.0       28.3       3.2
+supply_gain at 150 MHz, dB    -44.5      -43.7      -44.1      -43.8
+supply_gain_mod, 1/V          0.84       1.57       3.38       0.39
+supply_delay_mod, ps/V        -371       -534       -888       -211
+supply_lag, ps                333        400        400        267
+Input noise, uA rms           0.228      0.221      0.193      0.244
+Slicer offset, nominal, mV    -1.37      -0.59      -0.27      -1.45
+============================  =========  =========  =========  =========
+
+At tt the tone of 15 mV moves the front end's delay by 5.6 ps either way and
+its gain by 1.3%. The poles and residues of each corner are in the
+model_params.txt of its run folder. A short bench, model_fit, runs the same
+fit without the PRBS transient, and the own row model_loop_cutoff holds the
+model's dc_wu below 1 MHz. The planted fault
+tests/faults/integrator_cap_short.patch types the integrator capacitor's
+length as 3.65 um for 36.5 um, which moved dc_wu to 2.47 MHz at tt in a
+scratch run and fails that row.
 
 7.3 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,17 +272,17 @@ the result of the runs of section 7.2.
 =========  ==========  ================  =========  ==========
 Corner     Model, mV   Transistors, mV   Error      Row
 =========  ==========  ================  =========  ==========
-tt         15.29       14.02             9.1%       met
-ss_hot     2.02        0.13              1468%      missed
-ss_cold    -6.11       -8.92             31.5%      missed
-ff_cold    26.93       23.21             16.0%      missed
+tt         15.17       14.02             8.2%       met
+ss_hot     1.89        0.13              1371%      missed
+ss_cold    -6.43       -8.92             27.9%      missed
+ff_cold    26.83       23.21             15.6%      missed
 =========  ==========  ================  =========  ==========
 
-The model is linear around the operating point and lies 1.3 to 3.7 mV above
-the transistors at every corner. At ss_hot the transistors' eye is nearly
-closed, so no model can meet a relative bound there until the lane's eye
-opens. The analysis is in doc/failures/model-eye-large-signal.rst, and the
-row stands in signoff/pending.
+The model lies 1.1 to 3.6 mV above the transistors at every corner. At
+ss_hot the transistors' eye is nearly closed, so no model can meet a
+relative bound there until the lane's eye opens. The two attempts and
+their analysis are in doc/failures/model-eye-large-signal.rst, and the row
+stands in signoff/pending.
 
 8 Bathtub and sensitivity
 -------------------------
@@ -288,4 +312,26 @@ with its reason.
 11 Verification status
 ----------------------
 
-VERIFICATION_STATUS
+The following were run: `signoff run` on signoff/margin_receiver.toml
+(every lane bench at the four corners with the drawn pairs extracted, 20
+mismatch samples of the offset and supply-rejection benches at every
+corner, the PRBS run at 8 Gb/s at every corner and at 10 Gb/s at tt, the
+model and model_fit benches at every corner, and both planted circuit
+faults), on signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml (DRC,
+LVS, and the ac, noise and psrr benches on each drawn pair's extraction at
+the four corners, and the planted layout fault), on signoff/pwell_test.toml,
+the crossed corners of doc/crossed_runs.txt, the design-review runs of
+doc/review_runs.txt, and `make bathtub` and `make sensitivity`.
+
+Junction areas and perimeters of every MOS come from the kit's
+sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the
+finger count ng when as and ad are left at zero. An operating-point dump
+showed as = 0.68 pm^2 and ps = 5.36 um for an NMOS of w = 2 um and ng = 2,
+and a forward-biased body conducts in simulation (1.7 uA peak into both
+wells during start-up, startup bench).
+
+The following were not run: periodic noise of the clocked slicers, which
+ngspice cannot simulate, so the noise figures are small-signal .noise with
+the slicers held in precharge and the model's noise is sized from them. The
+lane's top level is not drawn, so the wires between blocks stay estimates.
+The unmet rows stand in signoff/pending with their best figures.
