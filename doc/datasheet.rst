@@ -287,7 +287,53 @@ stands in signoff/pending.
 8 Bathtub and sensitivity
 -------------------------
 
-BATHTUB_AND_SENSITIVITY
+`make bathtub` and `make sensitivity` run the model of section 7 at every
+corner on PRBS15 at 8 Gb/s. Both fit the model from `signoff sim` runs of
+the model_fit bench, and take the slicer offsets' mean and sigma from 20
+mismatch samples of the slicer_offset bench at each corner. The four
+slicers get offsets drawn once from that mean and sigma with a fixed seed,
+which puts one slicer 1.3 sigma low at every corner. The statistical bit
+error ratio combines the model's noise-free PRBS15 wave (the second of two
+periods, with the supply tone and its modulation) with the model's own
+noise at the slicer input, once without and once with the drawn offsets.
+The counted ratio runs the model with noise and the drawn offsets over four
+PRBS15 periods (131,117 bits). The records are doc/bathtub.txt and
+doc/sensitivity.txt, written by one run of model/curves.py for both on the
+design of commit 555e09f, and the plots doc/bathtub.png and
+doc/sensitivity.png. All of it is model.
+
+The next table gives the timing margin at a bit error ratio of 1e-12 with
+20 uApp, and the sensitivity at 1e-12 at the best phase, as OMA at a
+responsivity of 1 A/W (20 uApp is -17.0 dBm).
+
+=========  ===========  ==============  ============  ==============  ================
+Corner     Noise at     Slicer offsets  Margin,       Margin, drawn   Sensitivity,
+           slicer, mV   drawn, mV       noise only    offsets         noise only
+=========  ===========  ==============  ============  ==============  ================
+tt         0.70         2.7 6.5 2.6     51.8 ps       0 (BER 3.0e-2)  12.3 uApp,
+                        -10.2                                         -19.1 dBm
+ss_hot     0.74         4.1 8.2 4.0     0 (BER        0 (BER 1.1e-1)  not reached
+                        -10.2           3.1e-3)
+ss_cold    0.62         3.5 7.2 3.4     0 (BER        0 (BER 1.3e-1)  not reached
+                        -9.5            1.4e-1)
+ff_cold    0.69         2.4 6.0 2.3     86.5 ps       0 (BER 6.3e-8)  6.8 uApp,
+                        -10.2                                         -21.7 dBm
+=========  ===========  ==============  ============  ==============  ================
+
+With the drawn offsets, the sensitivity at 1e-12 is 40.1 uApp (-14.0 dBm)
+at tt and 21.7 uApp (-16.6 dBm) at ff_cold, and it is not reached up to
+100 uApp at ss_hot and ss_cold. Bit error ratios in parentheses are the best
+phase's where the margin is zero. The counted ratios agree with the
+statistical ones where counting reaches, for example 3.1e-2 counted and
+3.0e-2 statistical at tt with offsets at 20 uApp.
+
+The slicer offset (sigma 7.6 to 8.7 mV) is larger than half the 20 uApp
+eye at tt (about 7 mV), so the slicer drawn 1.3 sigma low misses one bit in
+eight at tt, and the lane needs its slicer offset trimmed or reduced to
+reach 1e-12 at 20 uApp (finding X3 of doc/design_review.rst). At ss_hot
+and ss_cold the noise-free eye is closed by inter-symbol interference,
+which scales with the swing, so no swing reaches 1e-12 there.
+
 
 9 Power
 -------
