@@ -123,8 +123,9 @@ wire loads of spice/rx_lane.spice. The lane's top level is not drawn.
 
 Every row of the specification, and every own row, is listed in the
 README's results table with its limit, its worst value over the four
-corners, the corner, and whether it is met. The same run gives the figures
-below. The transistor rows there are extracted in the sense of section 1,
+corners, the corner, and whether it is met, from `signoff run
+signoff/margin_receiver.toml --release` on commit 24390e0. The same run
+gives the figures below. The transistor rows there are extracted in the sense of section 1,
 except the slicer's own rows, which are schematic, and the model rows.
 
 The next table summarises the main figures from that run.
@@ -142,7 +143,7 @@ Offset at the slicer input, 20 samp.  <= 6 mV       3.82 mV (ss_hot)    extracte
 Slicer offset, sigma of 20 samples    reported      7.86 mV (tt)        schematic
 Bit errors, PRBS7 at 8 Gb/s           0             125 (ss_hot)        extracted
 Power at tt, 8 Gb/s                   <= 24 mW      4.97 mW             extracted
-Model eye against transistors         <= 15%        1468% (ss_hot)      model
+Model eye against transistors         <= 15%        1371% (ss_hot)      model
 ====================================  ============  ==================  ==========
 
 The PRBS run at tt opens an eye of 14.0 mV at the slicer input (best phase)

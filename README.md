@@ -22,15 +22,14 @@ quarter-rate decisions.
 
 ## 1 Results
 
-The first table is spec/table.md of `signoff run signoff/margin_receiver.toml`
-on the circuits, layout and benches of commit b5569ce (run on the working tree
-just before that commit, which holds the same design). Every lane bench
+The first table is spec/table.md of `signoff run
+signoff/margin_receiver.toml --release` on commit 24390e0. Every lane bench
 simulates the drawn TIA and CTLE pairs from their C-only extraction and the
 other blocks as schematics with the estimated wire loads of
 spice/rx_lane.spice. The tool's table labels each row of this configuration
 "on the schematic", although the run's netlists folder holds the two
-extracted pairs. Noise is small-signal .noise only. The real-number model is
-not built yet.
+extracted pairs, and the two model rows come from the real-number model and
+its bench. Noise is small-signal .noise only.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -51,7 +50,7 @@ not built yet.
 | Bit errors, PRBS7 at 8 Gb/s, every corner | at most 0 | 125 |  | ss_hot | missed, pairs extracted (0 at tt and ff_cold, 115 at ss_cold) |
 | Supply power at 8 Gb/s | at most 24 | 4.97 | mW | tt | met, pairs extracted |
 | Bit errors, PRBS7 at 10 Gb/s, typical corner | at most 0 | 68 |  | tt | missed, pairs extracted (stretch) |
-| Vertical eye, model against transistors | at most 15 |  | % |  | not measured |
+| Vertical eye at the slicer input, model against transistors | at most 15 | 1371 | % | ss_hot | missed, model against pairs extracted (8.2 at tt, 15.6 at ff_cold, 27.9 at ss_cold) |
 | Sink current at the end of start-up (own row) | 19 to 21 | 19.87 | uA | ss_hot | met, pairs extracted |
 | Slicer input at the end of start-up (own row) | at most 6 | 0.000001 | mV | tt | met, pairs extracted |
 | Forward bias of the wells (own rows) | 0 to 0.4 | 0.356 | V | ss_cold | met, pairs extracted |
@@ -61,13 +60,13 @@ not built yet.
 | Horizontal eye around the sampling instant (own row) | at least 50 | 0 | ps | ss_hot | missed, pairs extracted (93 at tt, 113 at ff_cold) |
 | Slicer resolve time, 5 mV (own rows) | at most 150 | 184 | ps | ss_hot | missed on the schematic (135 to 138 at tt, 159 to 161 at ss_cold) |
 | Slicer kick (own row) | at most 2 | 0.12 | mV | ff_cold | met on the schematic |
-| CTLE boost (own row) | at least 6 | 0.04 | dB | ss_cold | missed, pairs extracted (0.24 at tt, 0.35 at ff_cold; ctle_ac of make review, added after the run above) |
+| CTLE boost (own row) | at least 6 | 0.04 | dB | ss_cold | missed, pairs extracted (0.24 at tt, 0.35 at ff_cold) |
+| Unity-gain frequency of the model's DC loop (own row) | at most 1 | 0.38 | MHz | ff_cold | met, model fitted to pairs extracted |
 
 The drawn TIA and CTLE pairs are also judged one at a time, each from its
 C-only extraction with the other blocks as schematics, by `signoff run` of
-signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml on the design of
-commit b5569ce (run before the commit on the same circuits and layout).
-Both pass DRC and LVS. Their rows are in the next table.
+signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml with --release on
+commit 24390e0. Both pass DRC and LVS. Their rows are in the next table.
 
 | Configuration and row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -90,7 +89,34 @@ sampling instant, and makes no error in 490 compared bits (doc/eye_tt.png).
 The slow corners still make errors, and the bandwidth row is held by the
 inverters' speed at ss_cold (doc/plan_revision.rst, sections 8.5 and 9).
 Every unmet row stands in signoff/pending with its best figure and its
-reason, together with the parts not built yet.
+reason.
+
+The real-number model (model/, datasheet section 7) agrees with the
+transistors' eye within 8.2% at tt and misses the 15% bound at the other
+corners, where the lane's eye is nearly or wholly closed. Its PRBS15 curves
+(doc/bathtub.txt, doc/sensitivity.txt, datasheet section 8) give a timing
+margin at 1e-12 of 51.8 ps at tt and 86.5 ps at ff_cold with noise alone,
+and a sensitivity of 12.3 uApp (-19.1 dBm OMA at 1 A/W) at tt. With the
+slicer offsets drawn from their mismatch sigma, one slicer misses one bit in
+eight at 20 uApp, and 1e-12 needs 40.1 uApp at tt.
+
+Both planted circuit faults fail their rows in every run: the replica
+without its dummy fails supply rejection, and the integrator capacitor
+typed ten times too small fails the model's loop cutoff. The planted layout
+fault of the TIA pair fails its configuration's row.
+
+### Release runs
+
+`signoff run --release` was run once on each configuration on commit
+24390e0. A release allows no pending row, so every configuration with an
+unmet row fails.
+
+| Configuration | Verdict | What holds it back |
+|---|---|---|
+| signoff/margin_receiver.toml | SIGNOFF FAIL | spec: bandwidth, bit_errors, model_agreement, ctle_boost, eye_width, slicer_resolve_cm060, slicer_resolve_cm072 (24 of 31 rows met); lock and faults passed |
+| signoff/rx_tia_pair.toml | SIGNOFF FAIL | spec: bandwidth (5 of 6 rows met); DRC, LVS, lock and the layout fault passed |
+| signoff/rx_ctle_pair.toml | SIGNOFF FAIL | spec: bandwidth (5 of 6 rows met); DRC, LVS and lock passed |
+| signoff/pwell_test.toml | SIGNOFF PASS | nothing |
 
 ## 2 Tools
 
