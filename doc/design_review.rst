@@ -288,9 +288,11 @@ finding still fails and stands in signoff/pending.
      - The slicer offset sigma of 7.5 mV is large against eyes of a few
        millivolts, and no binding row sees it.
      - Not fixed. The offset sigma is reported by the slicer_offset row
-       (7.5 mV at tt). The model's bathtub with drawn slicer offsets will
-       show the cost.
-     - slicer_offset with 20 samples; the model's curves
+       (7.9 mV at tt). The model's curves with offsets drawn from that sigma
+       (doc/bathtub.txt, doc/sensitivity.txt) show the cost: at tt and 20
+       uApp the slicer drawn 1.3 sigma low misses one bit in eight, and
+       1e-12 needs 40.1 uApp against 12.3 uApp with noise alone.
+     - slicer_offset with 20 samples; make bathtub and make sensitivity
      - open
    * - X4
      - serious
