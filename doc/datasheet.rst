@@ -368,7 +368,8 @@ faults), on signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml (DRC,
 LVS, and the ac, noise and psrr benches on each drawn pair's extraction at
 the four corners, and the planted layout fault), on signoff/pwell_test.toml,
 the crossed corners of doc/crossed_runs.txt, the design-review runs of
-doc/review_runs.txt, and `make bathtub` and `make sensitivity`.
+doc/review_runs.txt, and the curves of `make bathtub` and `make
+sensitivity`, made by one run of model/curves.py for both.
 
 Junction areas and perimeters of every MOS come from the kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the

@@ -155,7 +155,8 @@ the PRBS and probe source files from measure/prbs_source.py), `make model`
 (the Verilator build of the lane model), and `make bathtub` and `make
 sensitivity` (the model's PRBS15 curves at every corner, recorded in
 doc/bathtub.txt and doc/sensitivity.txt with their plots, about 20 minutes
-each). A single bench at a single corner runs with
+each; `python3 model/curves.py bathtub sensitivity` makes both from one set
+of block runs). A single bench at a single corner runs with
 `signoff sim signoff/margin_receiver.toml BENCH --corner tt`.
 
 ## 4 Repository
