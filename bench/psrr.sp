@@ -19,11 +19,16 @@ ac dec 50 1meg 2g
 let gain = db((v(xlane.xcore.vp) - v(xlane.xcore.vn)) / v(vdd))
 meas ac gain_max_db max gain
 
+* at the 150 MHz tone of the PRBS decks, for the model
+let gain_linear = mag((v(xlane.xcore.vp) - v(xlane.xcore.vn)) / v(vdd))
+meas ac supply_gain find gain_linear at=150meg
+
 alter cdummy = 2.55f
 ac dec 50 1meg 2g
 let gain = db((v(xlane.xcore.vp) - v(xlane.xcore.vn)) / v(vdd))
 meas ac dummy_gain_db max gain
 let gain_max_db = ac1.gain_max_db
-print gain_max_db dummy_gain_db
+let supply_gain = ac1.supply_gain
+print gain_max_db dummy_gain_db supply_gain
 .endc
 .end

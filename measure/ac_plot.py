@@ -3,24 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import sys
-from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
+
+from wrdata import read_table
 
 
 def read_response(path):
     """Frequency and transimpedance in dBOhm from the ac bench's wrdata table."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: file not found")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or lines[0].split()[:2] != ["frequency", "zt"]:
-        raise ValueError(f"{path}: not an ac.txt table of frequency and zt")
-    table = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    return table[:, 0], table[:, 1]
+    table = read_table(path, ("frequency", "zt"), 3, ValueError)
+    return table["frequency"], table["zt"]
 
 
 def main(arguments):

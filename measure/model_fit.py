@@ -7,13 +7,15 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from wrdata import read_table
+
 # ----------------------------------------------------------------------------
 # Fit bands and order
 # ----------------------------------------------------------------------------
 
 LOOP_BAND  = (1e4, 2e7)        # DC-cancellation loop, front end flat
 FRONT_BAND = (3e7, 2e10)       # front end, loop already unity
-POLES      = 12
+POLES      = 6
 ITERATIONS = 30
 DELAYS     = np.arange(0, 61, 5) * 1e-12
 NOISE_BAND = (1e6, 8e9)        # as the noise bench integrates
@@ -33,38 +35,11 @@ class FitError(Exception):
 
 def read_response(path, columns=("zt_re", "zt_im")):
     """Frequency and complex response from an ngspice wrdata table."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: file not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: empty file")
-    header = [name.lower() for name in lines[0].split()]
-    wanted = ("frequency",) + tuple(columns)
-    missing = [name for name in wanted if name not in header]
-    if missing:
-        raise FitError(f"{path}: missing column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise FitError(f"{path}, line {number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}, line {number}: non-numeric data") from None
-    table = np.array(rows)
-    if len(rows) < MIN_POINTS:
-        raise FitError(f"{path}: {len(rows)} points, at least {MIN_POINTS} needed")
-    if not np.all(np.isfinite(table)):
-        raise FitError(f"{path}: NaN or infinite value")
-
-    frequency = table[:, header.index("frequency")]
+    table = read_table(path, ("frequency",) + tuple(columns), MIN_POINTS, FitError)
+    frequency = table["frequency"]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise FitError(f"{path}: frequency is not positive and rising")
-    response = table[:, header.index(columns[0])] + 1j * table[:, header.index(columns[1])]
-    return frequency, response
+    return frequency, table[columns[0]] + 1j * table[columns[1]]
 
 
 def band(frequency, limits):
@@ -141,8 +116,8 @@ def _basis(s, poles):
 def _pairs(poles):
     """Poles ordered as reals then (p, conj p) pairs, upper member first."""
     poles = np.asarray(poles, dtype=complex)
-    real = np.sort(poles[np.abs(poles.imag) <= 1e-9 * np.abs(poles)].real)
-    upper = poles[poles.imag > 1e-9 * np.abs(poles)]
+    real = np.sort(poles[np.abs(poles.imag) <= 1e-6 * np.abs(poles)].real)
+    upper = poles[poles.imag > 1e-6 * np.abs(poles)]
     upper = upper[np.argsort(np.abs(upper))]
     ordered = [complex(p) for p in real]
     for p in upper:
@@ -177,52 +152,53 @@ def _residues(coefficients, poles):
     return np.array(residues)
 
 
+def _relocation(poles):
+    """Real state matrix of the poles and its input vector, pairs as 2x2 blocks."""
+    a = np.zeros((poles.size, poles.size))
+    b = np.zeros(poles.size)
+    k = 0
+    while k < poles.size:
+        p = poles[k]
+        if p.imag == 0:
+            a[k, k] = p.real
+            b[k] = 1.0
+            k += 1
+        else:
+            a[k:k + 2, k:k + 2] = [[p.real, p.imag], [-p.imag, p.real]]
+            b[k] = 2.0
+            k += 2
+    return a, b
+
+
 def vector_fit(frequency, response, order=POLES, iterations=ITERATIONS):
-    """Poles, residues and direct term of a rational fit with stable poles."""
-    s = 2j * np.pi * np.asarray(frequency)
+    """Poles, residues and direct term of a rational fit with stable poles.
+
+    The fit runs on s over the band's geometric mean frequency, because the
+    basis columns 1/(s - p) in rad/s lie ten decades below the direct term's
+    and leave the least-squares problem ill-conditioned.
+    """
+    frequency = np.asarray(frequency)
+    scale = 2 * np.pi * np.sqrt(frequency[0] * frequency[-1])
+    s = 2j * np.pi * frequency / scale
     h = np.asarray(response)
     weight = 1 / np.abs(h)
 
-    spread = 2 * np.pi * np.geomspace(frequency[0], frequency[-1], order // 2)
+    spread = 2 * np.pi * np.geomspace(frequency[0], frequency[-1], order // 2) / scale
     poles = _pairs(-spread / 100 + 1j * spread)
 
     for _ in range(iterations):
         basis = _basis(s, poles)
-        ones = np.ones((s.size, 1))
-        matrix = np.hstack((basis, ones, -h[:, None] * basis))
-        solution = _solve(matrix, h, weight)
-        sigma = solution[basis.shape[1] + 1:]
+        matrix = np.hstack((basis, np.ones((s.size, 1)), -h[:, None] * basis))
+        sigma = _solve(matrix, h, weight)[basis.shape[1] + 1:]
 
         # zeros of sigma are the new poles
-        state, b = [], []
-        k = 0
-        blocks = []
-        while k < poles.size:
-            p = poles[k]
-            if p.imag == 0:
-                blocks.append(np.array([[p.real]]))
-                b.append([1.0])
-                k += 1
-            else:
-                blocks.append(np.array([[p.real, p.imag], [-p.imag, p.real]]))
-                b += [[2.0], [0.0]]
-                k += 2
-        a = np.zeros((poles.size, poles.size))
-        position = 0
-        for block in blocks:
-            size = block.shape[0]
-            a[position:position + size, position:position + size] = block
-            position += size
-        b = np.array(b)
-        state = a - b @ sigma[None, :]
-        poles = _pairs(_stable(np.linalg.eigvals(state)))
+        a, b = _relocation(poles)
+        poles = _pairs(_stable(np.linalg.eigvals(a - np.outer(b, sigma))))
 
     basis = _basis(s, poles)
-    matrix = np.hstack((basis, np.ones((s.size, 1))))
-    solution = _solve(matrix, h, weight)
+    solution = _solve(np.hstack((basis, np.ones((s.size, 1)))), h, weight)
     residues = _residues(solution[:-1], poles)
-    direct = float(solution[-1])
-    return poles, residues, direct
+    return poles * scale, residues * scale, float(solution[-1])
 
 
 def rational(frequency, poles, residues, direct, delay=0.0):

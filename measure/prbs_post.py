@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from prbs_source import I_MEAN, prbs7
+from wrdata import read_table
 
 RECORD_NAME = "prbs.txt"
 
@@ -43,43 +44,8 @@ class MeasurementError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_record(path, columns=COLUMNS):
-    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path}: empty file")
-
-    header = [name.lower() for name in lines[0].split()]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise MeasurementError(f"{path}: missing column {', '.join(missing)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise MeasurementError(
-                f"{path}, line {number}: {len(fields)} fields, header has {len(header)}")
-        rows.append((number, fields))
-    if len(rows) < MIN_ROWS:
-        raise MeasurementError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
-
-    try:
-        table = np.array([fields for _, fields in rows], dtype=float)
-    except ValueError:
-        for number, fields in rows:
-            try:
-                [float(field) for field in fields]
-            except ValueError:
-                raise MeasurementError(f"{path}, line {number}: non-numeric data") from None
-        raise
-    if not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: NaN or infinite value")
-    record = {name: table[:, header.index(name)] for name in columns}
+    """Columns of the lane's wrdata record by name, time checked."""
+    record = read_table(path, columns, MIN_ROWS, MeasurementError)
     check_time(record["time"], path)
     return record
 

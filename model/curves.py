@@ -251,8 +251,8 @@ def read_curves(path, kind):
         if line.startswith(count_header):
             section = "count"
             continue
-        if corner is None or not line.lstrip()[0] in "-0123456789":
-            section = None if line.startswith(("shift", "swing")) else section
+        # named figures of the corner
+        if corner is None or line.lstrip()[0] not in "-0123456789":
             continue
         try:
             fields = [float(field) for field in line.split()]

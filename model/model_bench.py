@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import model_fit as fit                                     # noqa: E402
 import prbs_post                                            # noqa: E402
+from wrdata import read_table                               # noqa: E402
 from prbs_source import EDGE, I_MEAN, I_ONE, I_ZERO, PERIODS, PRBS7_LENGTH, prbs7  # noqa: E402
 
 BINARY        = ROOT / "build" / "model" / "Vrx_lane_tb"
@@ -25,6 +26,7 @@ CARRIER       = 1.5e9                   # the carrier parameter of bench/model_s
 START_UP      = prbs_post.START_UP
 NGSPICE_LIMIT = 1800                    # s, the PRBS deck takes about five minutes
 MODEL_LIMIT   = 300
+SUPPLY_ROWS   = 100
 
 
 class BenchError(Exception):
@@ -75,13 +77,8 @@ def run_deck(name, folder, header, netlist):
 
 def read_supply_record(path):
     """Time and differential voltage of the supply-modulation run."""
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 100 or not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: expected at least 100 rows of time and voltage")
-    return table[:, 0], table[:, 1]
+    table = read_table(path, ("time", "supply_differential"), SUPPLY_ROWS, BenchError)
+    return table["time"], table["supply_differential"]
 
 
 def printed(log, names, source):
@@ -118,9 +115,9 @@ def pulse_peak(poles, residues, direct, delay, unit_interval):
 
 def fit_corner(folder, header, netlist):
     """Runs the block decks, fits them and returns the model's parameters."""
-    ac_log = run_deck("model_ac", folder, header, netlist)
-    supply = printed(ac_log, ["supply_gain"], "model_ac")["supply_gain"]
-    frequency, response = fit.read_response(folder / "model_ac.txt")
+    run_deck("ac", folder, header, netlist)
+    frequency, response = fit.read_response(folder / "ac.txt")
+    supply = printed(run_deck("psrr", folder, header, netlist), ["supply_gain"], "psrr")["supply_gain"]
 
     noise = printed(run_deck("noise", folder, header, netlist), ["in_rms_ua"], "noise")
     run_deck("model_supply", folder, header, netlist)

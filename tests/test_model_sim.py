@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from prbs_source import prbs7, pwl_points
+from prbs_source import maximal_sequence, prbs7, pwl_points
 
 ROOT   = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "Vrx_lane_tb"
@@ -119,12 +119,7 @@ def run_status(binary, argument):
 # ----------------------------------------------------------------------------
 
 def prbs(order, count):
-    state, bits = (1 << order) - 1, np.empty(count, dtype=int)
-    for n in range(count):
-        feedback = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
-        bits[n] = feedback
-        state = ((state << 1) | feedback) & ((1 << order) - 1)
-    return bits
+    return np.resize(maximal_sequence(order, 2**order - 1), count)
 
 
 def listed_poles(poles, residues):
