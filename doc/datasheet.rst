@@ -214,12 +214,12 @@ wrong bit once.
 measure/model_fit.py takes the coefficients from block runs at each
 corner, made by the model bench itself:
 
-- dc_zt0, dc_wu and dc_ws from the lane's ac response from 10 kHz to 20 MHz
-  (bench/model_ac.sp);
-- the poles, residues and fe_delay from a 12-pole vector fit of the same
+- dc_zt0, dc_wu and dc_ws from the ac bench's response from 10 kHz to
+  20 MHz;
+- the poles, residues and fe_delay from a 6-pole vector fit of the same
   response from 30 MHz to 20 GHz with the loop divided out, the delay being
   the best of a 5 ps grid;
-- supply_gain from an ac run of the supply at 150 MHz;
+- supply_gain from the psrr bench at 150 MHz;
 - supply_gain_mod, supply_delay_mod and supply_lag from a 30 ns transient
   of the lane with a 1.5 GHz sine photocurrent of 20 uApp and the supply
   tone (bench/model_supply.sp), by a least-squares fit of the carrier's
