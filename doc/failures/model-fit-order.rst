@@ -19,8 +19,8 @@ That was not the whole cause. When the model bench took the ac bench's own
 record (100 points a decade from 10 kHz, the ac bench of commit 370fd6f) in
 place of its own copy at 40 points a decade, the same twelve-pole fit missed
 by 19% at tt and 42% at ss_cold, and it changed with every thinning of the
-points. The least-squares matrix was ill-conditioned: the basis columns 1/(s
-- p) in rad/s lie ten decades below the direct term's column. The fit now
+points. The least-squares matrix was ill-conditioned: the basis columns
+1/(s-p) in rad/s lie ten decades below the direct term's column. The fit now
 runs on s over the band's geometric mean frequency, and then six poles
 follow the ac response within 0.2% at tt, ss_hot and ss_cold and 0.6% at
 ff_cold, whatever the point density (measure/model_fit.py on the ac records
