@@ -113,6 +113,15 @@ def pulse_peak(poles, residues, direct, delay, unit_interval):
     return float(time[np.argmax(pulse)] + delay)
 
 
+def delay_reserve(delay_modulation, tone_amplitude=TONE[0]):
+    """Delay added to the fitted one, which a fixed delay moves no eye.
+
+    It holds the swing that the tone gives the delay and one step more, so
+    that the modulated delay never turns negative, rounding included.
+    """
+    return abs(delay_modulation) * tone_amplitude + 1 / (BIT_RATE * STEPS_PER_UI)
+
+
 def fit_corner(folder, header, netlist):
     """Runs the block decks, fits them and returns the model's parameters."""
     run_deck("ac", folder, header, netlist)
@@ -132,9 +141,7 @@ def fit_corner(folder, header, netlist):
     gain = fit.front_gain(poles, residues, direct)
     unit_interval = 1 / BIT_RATE
 
-    # The delay holds the swing that the tone gives it, so that the modulated
-    # delay never turns negative. A fixed extra delay moves no eye.
-    delay += abs(modulation[1]) * TONE[0]
+    delay += delay_reserve(modulation[1])
 
     parameters = {
         "dt":             unit_interval / STEPS_PER_UI,

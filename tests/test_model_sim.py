@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -256,6 +257,18 @@ def test_supply_modulates_delay(lane_binary, tmp_path):
     expected = np.interp(wanted, steps, plain, left=0.0)
     assert np.allclose(modulated, expected, rtol=0, atol=2e-7)
     assert np.max(np.abs(modulated - plain)) > 1e-4
+
+
+def test_delay_reserve_keeps_a_zero_delay_running(lane_binary, tmp_path):
+    # a fitted delay of zero plus the bench's reserve, at either sign
+    sys.path.insert(0, str(ROOT / "model"))
+    import model_bench
+    for modulation in (-300e-12, 300e-12):
+        reserve = model_bench.delay_reserve(modulation, BASE["tone_amplitude"])
+        assert reserve - 300e-12 * BASE["tone_amplitude"] == pytest.approx(DT)
+        params = write_params(tmp_path / "lane.params",
+                              {**BASE, "fe_delay": reserve, "supply_delay_mod": modulation})
+        assert run_status(lane_binary, f"+params={params}").returncode == 0
 
 
 def test_delay_modulation_beyond_the_line_stops_the_run(lane_binary, tmp_path):
