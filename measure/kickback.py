@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from prbs_post import (CLOCKS, SLICER_N, SLICER_P, START_UP, MeasurementError,
-                       clock_hysteresis, LANE, read_record, rising_edges, sample_stream,
-                       supply_threshold)
+                       clock_hysteresis, format_figures, LANE, read_record, rising_edges,
+                       sample_stream, supply_threshold)
 
 WINDOW = 20e-12
 STEP   = 1e-12
@@ -87,8 +87,7 @@ def main(arguments):
     except MeasurementError as error:
         print(f"kickback: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print(format_figures(figures))
     return 0
 
 

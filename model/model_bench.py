@@ -305,8 +305,7 @@ def main(argv):
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    print(prbs_post.format_figures(figures))
     return 0
 
 
