@@ -143,7 +143,7 @@ Offset at the slicer input, 20 samp.  <= 6 mV       3.82 mV (ss_hot)    extracte
 Slicer offset, sigma of 20 samples    reported      7.86 mV (tt)        schematic
 Bit errors, PRBS7 at 8 Gb/s           0             125 (ss_hot)        extracted
 Power at tt, 8 Gb/s                   <= 24 mW      4.97 mW             extracted
-Model eye against transistors         <= 15%        1371% (ss_hot)      model
+Model eye against transistors         <= 15%        1530% (ss_hot)      model
 ====================================  ============  ==================  ==========
 
 The PRBS run at tt opens an eye of 14.0 mV at the slicer input (best phase)
@@ -233,19 +233,19 @@ An ac run at a second supply cannot give the modulation, because the well
 bias and the DC loop follow a slow supply step but not the tone. The model
 adds the delay swing of the tone to fe_delay, so that the modulated delay
 never turns negative. The next table gives the coefficients of the model
-bench's runs at the four corners (`signoff sim` of the model bench on the
-design of commit 555e09f, drawn pairs extracted).
+bench's runs at the four corners (`signoff sim` of the model bench on
+commit 78fc910, drawn pairs extracted).
 
 ============================  =========  =========  =========  =========
 Coefficient                   tt         ss_hot     ss_cold    ff_cold
 ============================  =========  =========  =========  =========
-Front-end gain, dBohm         69.67      70.35      70.00      69.00
+Front-end gain, dBohm         69.68      70.38      70.05      69.02
 DC loop dc_wu, MHz            0.274      0.199      0.199      0.381
 DC loop dc_ws, MHz            1.107      0.959      0.852      1.371
 Low -3 dB corner, MHz         0.221      0.166      0.162      0.301
-Worst fit error, %            1.9        2.1        4.1        0.9
-fe_delay with reserve, ps     10.6       18.0       28.3       3.2
-supply_gain at 150 MHz, dB    -44.5      -43.7      -44.1      -43.8
+Worst fit error, %            0.17       0.17       0.10       0.60
+fe_delay with reserve, ps     9.5        11.9       17.2       17.1
+supply_gain at 150 MHz, dB    -44.4      -43.6      -44.0      -43.7
 supply_gain_mod, 1/V          0.84       1.57       3.38       0.39
 supply_delay_mod, ps/V        -371       -534       -888       -211
 supply_lag, ps                333        400        400        267
@@ -273,13 +273,13 @@ the result of the runs of section 7.2.
 =========  ==========  ================  =========  ==========
 Corner     Model, mV   Transistors, mV   Error      Row
 =========  ==========  ================  =========  ==========
-tt         15.17       14.02             8.2%       met
-ss_hot     1.89        0.13              1371%      missed
-ss_cold    -6.43       -8.92             27.9%      missed
-ff_cold    26.83       23.21             15.6%      missed
+tt         15.32       14.02             9.3%       met
+ss_hot     2.10        0.13              1530%      missed
+ss_cold    -6.67       -8.92             25.2%      missed
+ff_cold    26.92       23.21             16.0%      missed
 =========  ==========  ================  =========  ==========
 
-The model lies 1.1 to 3.6 mV above the transistors at every corner. At
+The model lies 1.3 to 3.7 mV above the transistors at every corner. At
 ss_hot the transistors' eye is nearly closed, so no model can meet a
 relative bound there until the lane's eye opens. The two attempts and
 their analysis are in doc/failures/model-eye-large-signal.rst, and the row
@@ -299,8 +299,8 @@ periods, with the supply tone and its modulation) with the model's own
 noise at the slicer input, once without and once with the drawn offsets.
 The counted ratio runs the model with noise and the drawn offsets over four
 PRBS15 periods (131,117 bits). The records are doc/bathtub.txt and
-doc/sensitivity.txt, written by one run of model/curves.py for both on the
-design of commit 555e09f, and the plots doc/bathtub.png and
+doc/sensitivity.txt, written by one run of model/curves.py for both on
+commit 78fc910, and the plots doc/bathtub.png and
 doc/sensitivity.png. All of it is model.
 
 The next table gives the timing margin at a bit error ratio of 1e-12 with
@@ -311,13 +311,13 @@ responsivity of 1 A/W (20 uApp is -17.0 dBm).
 Corner     Noise at     Slicer offsets  Margin,       Margin, drawn   Sensitivity,
            slicer, mV   drawn, mV       noise only    offsets         noise only
 =========  ===========  ==============  ============  ==============  ================
-tt         0.70         2.7 6.5 2.6     51.8 ps       0 (BER 3.0e-2)  12.3 uApp,
+tt         0.70         2.7 6.5 2.6     52.3 ps       0 (BER 3.0e-2)  12.3 uApp,
                         -10.2                                         -19.1 dBm
 ss_hot     0.74         4.1 8.2 4.0     0 (BER        0 (BER 1.1e-1)  not reached
-                        -10.2           3.1e-3)
+                        -10.2           2.9e-3)
 ss_cold    0.62         3.5 7.2 3.4     0 (BER        0 (BER 1.3e-1)  not reached
-                        -9.5            1.4e-1)
-ff_cold    0.69         2.4 6.0 2.3     86.5 ps       0 (BER 6.3e-8)  6.8 uApp,
+                        -9.5            1.5e-1)
+ff_cold    0.69         2.4 6.0 2.3     86.6 ps       0 (BER 6.1e-8)  6.8 uApp,
                         -10.2                                         -21.7 dBm
 =========  ===========  ==============  ============  ==============  ================
 

@@ -54,6 +54,11 @@ ss_cold    -6.43       -8.92             27.9%
 ff_cold    26.83       23.21             15.6%
 =========  ==========  ================  =========
 
+With the six-pole fit of doc/failures/model-fit-order.rst (model bench at
+the four corners on commit 78fc910) the errors are 9.3% at tt, 1530% at
+ss_hot, 25.2% at ss_cold and 16.0% at ff_cold. The closer fit moved no
+error by more than 2.7 points.
+
 The rest is the large-signal response. At ff_cold the transistors' bit
 values fit the model's with a gain of 0.946 and residuals up to 5.5 mV on
 the strongest zeros, which a model linear around the 20 uA operating point
