@@ -7,19 +7,21 @@ OFC 2022, section "Inverter-Based Optical Receiver") from 28 nm CMOS to
 IHP SG13G2 at 1.2 V. The multi-stage TIA with RF2 around its middle stage,
 the inverter CTLE, the DC-cancellation loop and the four quarter-rate
 StrongARM slicers are kept. The changes below were needed on the way.
+Their figures come from the runs of doc/review_runs.txt (make review, drawn
+pairs extracted, other blocks schematic).
 
 1 TIA loop
 ----------
 
-A loaded inverter stage in SG13G2 gives 6 GHz of gain-bandwidth at tt and
-about 3 GHz at ss_hot, so the amplifier inside RF cannot carry the loop gain
-of the 28 nm design. The TIA output, loaded only by the output inverter and
+The TIA's output stage, loaded as in the lane, gives 4.2 GHz of
+gain-bandwidth at tt and 2.6 GHz at ss_hot (stage_gbw), so the amplifier
+inside RF cannot carry the loop gain of the 28 nm design. The TIA output, loaded only by the output inverter and
 RF, made a pole below 1 GHz. Both inner stages therefore carry a
 diode-connected inverter, which sets their gains as ratios of like devices
 and keeps the inner poles above the loop crossover. RF is 5.36 kOhm and the
-dc loop gain 11 to 20 dB over corners. The drawn wiring adds 10 to 12 fF on
+dc loop gain 13.9 to 18.0 dB over corners (tia_loop). The drawn wiring adds 10 to 12 fF on
 each inner node, so a cap_cmim of about 6 fF across RF restores the loop's
-damping (phase margin 74 to 77 deg on the extracted pair).
+damping (phase margin 73.9 to 76.6 deg, tia_loop).
 
 2 CTLE
 ------
@@ -27,9 +29,8 @@ damping (phase margin 74 to 77 deg on the extracted pair).
 The CTLE drives a diode-connected inverter, where the 28 nm design fed the
 slicers through an RC low-pass. Both the degenerated driver and the load
 carry rppd in their sources, so the gain tends to the resistor ratio and
-holds at -3.7 dB over corners. The boost is small (0.04 to 0.35 dB over corners
-with both pairs extracted), because the load's pole sits near the
-degeneration zero.
+holds at -3.4 to -3.5 dB over corners. The boost is small (0.04 to 0.35 dB,
+ctle_ac), because the load's pole sits near the degeneration zero.
 
 3 DC-cancellation loop
 ----------------------
@@ -60,8 +61,8 @@ delays the precharge edge away from the other phases' sampling edges.
 6 Well bias
 -----------
 
-The 28 nm design needs no body bias. In SG13G2 the loaded inverter is about
-half as fast at ss_hot as at tt, so an adaptive bias forward biases the
+The 28 nm design needs no body bias. In SG13G2 the loaded output stage is
+38% slower at ss_hot than at tt (stage_gbw), so an adaptive bias forward biases the
 nwell and an isolated p-well under the TIA and CTLE pairs. A replica
 inverter is compared with a constant-gm reference, and a divider clamps the
 bias at 0.315 vdd. The slow corners rest at the clamp and ff_cold at zero

@@ -340,7 +340,8 @@ which scales with the swing, so no swing reaches 1e-12 there.
 -------
 
 The lane draws 4.97 mW at tt, 1.2 V, 27 C and 8 Gb/s, from the supply
-current of the PRBS run with the clocks running (extracted pairs). The four
+current of the PRBS run with the clocks running (extracted pairs, the
+release run of section 6). The four
 clock phases are driven by the bench and are not counted.
 
 10 Changes from the 28 nm receiver
@@ -352,8 +353,8 @@ several times slower, so the TIA's inner stages carry diode-connected
 inverter loads, RF drops to 5.36 kOhm with about 6 fF of CF across it, the
 DC loop integrates through an error amplifier, the CTLE drives a
 diode-connected inverter, and an adaptive well bias forward biases the
-pairs at the slow corners. The bandwidth reaches 1.61 to 2.51 GHz against
-the specification's 3.5 GHz. doc/changes_from_28nm.rst gives each change
+pairs at the slow corners. The bandwidth reaches 1.61 to 2.51 GHz (extracted,
+the release run of section 6) against the specification's 3.5 GHz. doc/changes_from_28nm.rst gives each change
 with its reason.
 
 11 Verification status
