@@ -124,7 +124,7 @@ wire loads of spice/rx_lane.spice. The lane's top level is not drawn.
 Every row of the specification, and every own row, is listed in the
 README's results table with its limit, its worst value over the four
 corners, the corner, and whether it is met, from `signoff run
-signoff/margin_receiver.toml --release` on commit 24390e0. The same run
+signoff/margin_receiver.toml --release` on commit 69a6143. The same run
 gives the figures below. The transistor rows there are extracted in the sense of section 1,
 except the slicer's own rows, which are schematic, and the model rows.
 

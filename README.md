@@ -23,7 +23,7 @@ quarter-rate decisions.
 ## 1 Results
 
 The first table is spec/table.md of `signoff run
-signoff/margin_receiver.toml --release` on commit 24390e0. Every lane bench
+signoff/margin_receiver.toml --release` on commit 69a6143. Every lane bench
 simulates the drawn TIA and CTLE pairs from their C-only extraction and the
 other blocks as schematics with the estimated wire loads of
 spice/rx_lane.spice. The tool's table labels each row of this configuration
@@ -50,7 +50,7 @@ its bench. Noise is small-signal .noise only.
 | Bit errors, PRBS7 at 8 Gb/s, every corner | at most 0 | 125 |  | ss_hot | missed, pairs extracted (0 at tt and ff_cold, 115 at ss_cold) |
 | Supply power at 8 Gb/s | at most 24 | 4.97 | mW | tt | met, pairs extracted |
 | Bit errors, PRBS7 at 10 Gb/s, typical corner | at most 0 | 68 |  | tt | missed, pairs extracted (stretch) |
-| Vertical eye at the slicer input, model against transistors | at most 15 | 1371 | % | ss_hot | missed, model against pairs extracted (8.2 at tt, 15.6 at ff_cold, 27.9 at ss_cold) |
+| Vertical eye at the slicer input, model against transistors | at most 15 | 1530 | % | ss_hot | missed, model against pairs extracted (9.3 at tt, 16.0 at ff_cold, 25.2 at ss_cold) |
 | Sink current at the end of start-up (own row) | 19 to 21 | 19.87 | uA | ss_hot | met, pairs extracted |
 | Slicer input at the end of start-up (own row) | at most 6 | 0.000001 | mV | tt | met, pairs extracted |
 | Forward bias of the wells (own rows) | 0 to 0.4 | 0.356 | V | ss_cold | met, pairs extracted |
@@ -66,7 +66,7 @@ its bench. Noise is small-signal .noise only.
 The drawn TIA and CTLE pairs are also judged one at a time, each from its
 C-only extraction with the other blocks as schematics, by `signoff run` of
 signoff/rx_tia_pair.toml and signoff/rx_ctle_pair.toml with --release on
-commit 24390e0. Both pass DRC and LVS. Their rows are in the next table.
+commit 69a6143. Both pass DRC and LVS. Their rows are in the next table.
 
 | Configuration and row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -92,12 +92,13 @@ Every unmet row stands in signoff/pending with its best figure and its
 reason.
 
 The real-number model (model/, datasheet section 7) agrees with the
-transistors' eye within 8.2% at tt and misses the 15% bound at the other
-corners, where the lane's eye is nearly or wholly closed. Its PRBS15 curves
-(doc/bathtub.txt, doc/sensitivity.txt, datasheet section 8) give a timing
-margin at 1e-12 of 51.8 ps at tt and 86.5 ps at ff_cold with noise alone,
-and a sensitivity of 12.3 uApp (-19.1 dBm OMA at 1 A/W) at tt. With the
-slicer offsets drawn from their mismatch sigma, one slicer misses one bit in
+transistors' eye within 9.3% at tt and misses the 15% bound at ff_cold
+(16.0%) and at the slow corners, where the lane's eye is nearly or wholly
+closed. Its PRBS15 curves (model, one run of model/curves.py on commit
+78fc910: doc/bathtub.txt, doc/sensitivity.txt, datasheet section 8) give a
+timing margin at 1e-12 of 52.3 ps at tt and 86.6 ps at ff_cold with noise
+alone, and a sensitivity of 12.3 uApp (-19.1 dBm OMA at 1 A/W) at tt. With
+the slicer offsets drawn from their mismatch sigma, one slicer misses one bit in
 eight at 20 uApp, and 1e-12 needs 40.1 uApp at tt.
 
 Both planted circuit faults fail their rows in every run: the replica
@@ -108,7 +109,7 @@ fault of the TIA pair fails its configuration's row.
 ### Release runs
 
 `signoff run --release` was run once on each configuration on commit
-24390e0. A release allows no pending row, so every configuration with an
+69a6143. A release allows no pending row, so every configuration with an
 unmet row fails.
 
 | Configuration | Verdict | What holds it back |
