@@ -260,7 +260,8 @@ fit without the PRBS transient, and the own row model_loop_cutoff holds the
 model's dc_wu below 1 MHz. The planted fault
 tests/faults/integrator_cap_short.patch types the integrator capacitor's
 length as 3.65 um for 36.5 um, which moved dc_wu to 2.47 MHz at tt in a
-scratch run and fails that row.
+scratch model_fit run on a patched copy of commit 4ebce50. The fault check
+of every `signoff run` sees that row fail with the patch applied.
 
 7.3 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
