@@ -74,37 +74,41 @@ ff_cold    ff       1.26 V   0 C          low (bcs)
 Each run starts from the operating point at 20 uA mean photocurrent. The
 PRBS runs drive four periods of PRBS7 at 8 Gb/s with 20 uApp swing and 20 ps
 edges, with a 30 mVpp 150 MHz tone on the supply behind 0.5 Ohm, and the four
-clock phases through 50 Ohm with 25 ps edges. The crossed corners of
-doc/crossed_runs.txt (process, supply and temperature set against each other)
-are run outside CI.
+clock phases through 50 Ohm with 25 ps edges. clk0's first rising edge
+starts 268 ps after a bit boundary of the photocurrent (393 ps into the
+record), and the four phases keep that phase at every corner. The crossed
+corners of doc/crossed_runs.txt (process, supply and temperature set
+against each other) are run outside CI.
 
 5 Blocks
 --------
 
 The leaf blocks are listed in the next table, with their supply current at
-tt. The TIA and DC-loop currents come from one operating point of the lane's
-blocks on separate supplies (plain ngspice, revision 2, not run again), the
-CTLE's is revision 2's 0.16 mA scaled by its doubled sizes (not run), and
-the slicer's and the well bias's come from the slicer_resolve and well_bias
-benches (schematic).
+tt. The TIA, CTLE and DC-loop currents come from one operating point of the
+lane at tt with the drawn pairs extracted and the clocks held low, run on
+the ac bench's deck as `signoff sim` wrote it on commit 07c010f with each
+block's supply through its own ammeter (a scratch copy of that deck, not
+kept). The slicer's and the well bias's come from the slicer_resolve and
+well_bias benches (schematic).
 
 =============  ===========================================================  ===========
 Block          Contents                                                     Current, tt
 =============  ===========================================================  ===========
-rx_tia_pair    two TIAs on a 10 Ohm / 25 pF filtered supply: input          1.34 mA
-               inverter, middle inverter with RF2 of 3.2 kOhm and a         (rev. 2)
+rx_tia_pair    two TIAs on a 10 Ohm / 25 pF filtered supply: input          1.49 mA
+               inverter, middle inverter with RF2 of 3.2 kOhm and a
                diode-inverter load, output inverter with a diode-inverter
                load, RF of 5.36 kOhm with CF of about 6 fF across it, and
                the replica's 25.5 fF dummy
-rx_ctle_pair   two CTLEs: rppd and cap_cmim degenerated inverter (5.8 um    0.32 mA
-               NMOS, 0.76 kOhm, 104 fF) into an rppd-degenerated            (scaled,
-               diode-connected inverter                                     not run)
-rx_dcoc        rhigh and cap_cmim low-pass, folded NMOS-input error         3 uA
+rx_ctle_pair   two CTLEs: rppd and cap_cmim degenerated inverter (5.8 um    0.355 mA
+               NMOS, 0.76 kOhm, 104 fF) into an rppd-degenerated
+               diode-connected inverter
+rx_dcoc        rhigh and cap_cmim low-pass, folded NMOS-input error         2.9 uA
                amplifier on 2 pF, degenerated NMOS sink and its copy, bias
 rx_slicer      cascoded preamplifier (2.4/0.25 um pair), StrongARM with a   0.58 mA
                boosted tail held at ground in precharge, series precharge   each, 2 GHz
-               ended by the clock pin, SR latch driven from the latch nodes
-rx_well_bias   replica inverter against a constant-gm reference, error     146 uA
+               ended by the clock pin, SR latch driven from the latch
+               nodes
+rx_well_bias   replica inverter against a constant-gm reference, error      146 uA
                amplifier, divider clamp at 0.315 vdd, hold and soft start,
                3 pF decoupling on each well
 =============  ===========================================================  ===========
@@ -145,6 +149,12 @@ Bit errors, PRBS7 at 8 Gb/s           0             125 (ss_hot)        extracte
 Power at tt, 8 Gb/s                   <= 24 mW      4.97 mW             extracted
 Model eye against transistors         <= 15%        1530% (ss_hot)      model
 ====================================  ============  ==================  ==========
+
+The slicer offset's sigma is 7.86 mV over the row's 20 fixed samples at
+tt; 100 samples of the same bench give 10.6 mV at tt, 11.6 mV at ss_hot,
+10.7 mV at ss_cold and 10.2 mV at ff_cold, and single samples reach -29
+and 31 mV (`signoff sim signoff/margin_receiver.toml slicer_offset
+--corner C --samples 100` at each corner on commit 07c010f, schematic).
 
 The PRBS run at tt opens an eye of 14.0 mV at the slicer input (best phase)
 and 93 ps around the slicers' own sampling instant, and makes no error in
@@ -329,12 +339,21 @@ phase's where the margin is zero. The counted ratios agree with the
 statistical ones where counting reaches, for example 3.1e-2 counted and
 3.0e-2 statistical at tt with offsets at 20 uApp.
 
-The slicer offset (sigma 7.6 to 8.7 mV) is larger than half the 20 uApp
-eye at tt (about 7 mV), so the slicer drawn 1.3 sigma low misses one bit in
-eight at tt, and the lane needs its slicer offset trimmed or reduced to
-reach 1e-12 at 20 uApp (finding X3 of doc/design_review.rst). At ss_hot
-and ss_cold the noise-free eye is closed by inter-symbol interference,
-which scales with the swing, so no swing reaches 1e-12 there.
+The offsets were drawn from the sigma of 20 samples, 7.6 to 8.7 mV over
+the corners, while 100 samples of the same bench give 10.2 to 11.6 mV
+(section 6), so every drawn-offset figure of this section, in the table
+and in the text, is optimistic. Even the 20-sample sigma is larger than
+half the 20 uApp eye at tt (about 7 mV): the slicer drawn 1.3 sigma low
+misses one bit in eight at tt, and the lane needs its slicer offset
+trimmed or reduced to reach 1e-12 at 20 uApp (finding X3 of
+doc/design_review.rst). On transistors with mismatch, the untrimmed lane
+makes errors in the PRBS7 test at tt and ff_cold, because slicer offsets
+beyond half the eye are common (48 to 94 errors in 490 bits at tt and 84
+to 102 at ff_cold on mismatch samples 1 to 3, from `signoff sim` of the
+prbs bench with the drawn pairs extracted, through a scratch configuration
+on commit 07c010f that adds a sampled row). At ss_hot and ss_cold the
+noise-free eye is closed by inter-symbol interference, which scales with
+the swing, so no swing reaches 1e-12 there.
 
 
 9 Power
@@ -371,7 +390,10 @@ LVS, and the ac, noise and psrr benches on each drawn pair's extraction at
 the four corners, and the planted layout fault), on signoff/pwell_test.toml,
 the crossed corners of doc/crossed_runs.txt, the design-review runs of
 doc/review_runs.txt, and the curves of `make bathtub` and `make
-sensitivity`, made by one run of model/curves.py for both.
+sensitivity`, made by one run of model/curves.py for both. On commit
+07c010f, the slicer_offset bench ran with 100 samples at every corner, the
+prbs bench on mismatch samples 1 to 3 at tt and ff_cold, and one operating
+point of the lane at tt (sections 5, 6 and 8).
 
 Junction areas and perimeters of every MOS come from the kit's
 sg13_lv_nmos and sg13_lv_pmos subcircuits, which compute them from w and the

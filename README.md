@@ -41,7 +41,7 @@ its bench. Noise is small-signal .noise only.
 | Supply-to-differential gain, 1 MHz to 2 GHz | at most -20 | -38.0 | dB | ff_cold | met, pairs extracted |
 | Supply-to-differential gain, worst of 20 samples at each corner | at most -20 | -28.3 | dB | ss_cold sample 12 | met, pairs extracted |
 | Differential offset at the slicer input, worst of 20 samples at each corner | at most 6 | 3.82 | mV | ss_hot sample 9 | met, pairs extracted |
-| Slicer input offset, sigma of 20 samples | reported | 7.86 | mV | tt | measured on the schematic (stretch) |
+| Slicer input offset, sigma of 20 samples | reported | 7.86 | mV | tt | measured on the schematic (stretch); 10.6 mV over 100 samples of the same bench at tt, 10.2 to 11.6 over the corners (`signoff sim ... slicer_offset --corner C --samples 100` on commit 07c010f) |
 | Phase margin of the TIA loop | at least 45 | 73.9 | deg | ss_cold | met, pairs extracted |
 | Phase margin of the DC-cancellation loop | at least 45 | 74.5 | deg | ff_cold | met, pairs extracted |
 | Low-frequency corner of the DC-cancellation loop | at most 1 | 0.30 | MHz | ff_cold | met, pairs extracted |
@@ -98,8 +98,10 @@ closed. Its PRBS15 curves (model, one run of model/curves.py on commit
 78fc910: doc/bathtub.txt, doc/sensitivity.txt, datasheet section 8) give a
 timing margin at 1e-12 of 52.3 ps at tt and 86.6 ps at ff_cold with noise
 alone, and a sensitivity of 12.3 uApp (-19.1 dBm OMA at 1 A/W) at tt. With
-the slicer offsets drawn from their mismatch sigma, one slicer misses one bit in
-eight at 20 uApp, and 1e-12 needs 40.1 uApp at tt.
+the slicer offsets drawn from the sigma of 20 mismatch samples (7.6 to 8.7
+mV), one slicer misses one bit in eight at 20 uApp, and 1e-12 needs 40.1
+uApp at tt. Both figures are optimistic, because the sigma over 100
+samples of the same bench is larger (results table).
 
 Both planted circuit faults fail their rows in every run: the replica
 without its dummy fails supply rejection, and the integrator capacitor
