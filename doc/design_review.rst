@@ -101,8 +101,8 @@ finding still fails and stands in signoff/pending.
        errors at tt in the lane and was not kept
        (doc/failures/slicer-fast-latch-lane-errors.rst). The offset sigma
        is 10.6 mV at tt over 100 samples (`signoff sim` of slicer_offset
-       on commit 07c010f) and the input capacitance 6.7 fF per input. A
-       2.24 um^2 pair gave 4.3 mV but 22 fF per input, which
+       on commit 07c010f, schematic) and the input capacitance 6.7 fF per
+       input. A 2.24 um^2 pair gave 4.3 mV but 22 fF per input, which
        closed the lane's eye at tt (doc/plan_revision.rst, 8.4).
      - slicer_resolve at every corner, slicer_offset with 20 samples at tt
        and with 100 samples at every corner
@@ -292,14 +292,15 @@ finding still fails and stands in signoff/pending.
        binding row sees it.
      - Not fixed. The slicer_offset row reports 7.86 mV at tt over its 20
        samples; 100 samples of the same bench give 10.6 mV at tt and 10.2
-       to 11.6 mV over the corners (`signoff sim` on commit 07c010f). The
+       to 11.6 mV over the corners (`signoff sim` on commit 07c010f,
+       schematic). The
        model's curves (doc/bathtub.txt, doc/sensitivity.txt) draw offsets
        from the 20-sample sigma, so their cost is optimistic: at tt and 20
        uApp the slicer drawn 1.3 sigma low misses one bit in eight, and
        1e-12 needs 40.1 uApp against 12.3 uApp with noise alone. On
        transistors with mismatch samples 1 to 3 the untrimmed lane makes
-       48 to 94 errors in 490 bits at tt and 84 to 102 at ff_cold
-       (datasheet section 8).
+       48 to 94 errors in 490 bits at tt and 84 to 102 at ff_cold (drawn
+       pairs extracted, datasheet section 8).
      - slicer_offset with 20 samples, and with 100 at every corner; make
        bathtub and make sensitivity; prbs on mismatch samples 1 to 3 at
        tt and ff_cold
